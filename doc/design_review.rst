@@ -1,0 +1,103 @@
+Design review findings of strongarm_sa
+======================================
+
+The plan of the StrongARM amplifier was reviewed twice before design work. The first review gave the findings R1 to R10, and the plan was changed for each. A second review of the plan and the specification gave the cases S1 to S5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+1 First review
+--------------
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - high
+     - trnoise ignores the seed in ngspice 45, so a probit fit of 7 x 40 decisions would fail a 1.3 mV block against the 1.5 mV row in about 6 % of CI runs at each corner.
+     - The gated noise figure will use seeded trrandom sources of the same density, with the fit's standard error printed and a trnoise twin outside CI.
+     - Not built yet: ``strongarm:spec:noise`` and ``zinlatch:noise_static``.
+   * - R2
+     - high
+     - The energy budget did not close, and the enable's charge had been moved out of the row. A slow decision at a small input draws more than one at 50 mV.
+     - The decision bench counts the charge that the enable pin draws over its rising half period, times vdd, and prints the worse of the 50 mV and 5 mV inputs of both polarities.
+     - ``tests/test_decision.py`` (window, worst of both orders) and ``tests/test_energy_hand.py`` (load and enable energy against C V squared). The row is still missed: ``strongarm:spec:energy``.
+   * - R3
+     - high
+     - At a common mode of vdd - 25 mV no schematic point held offset, energy and delay together.
+     - A feasibility gate comes before layout tuning, and the circuit changes if no point exists. The first cut confirms the finding (section 3 of the first-cut sizing note).
+     - ``zinlatch:feasibility``, ``strongarm:spec:offset``.
+   * - R4
+     - high
+     - A hand offset model with one gain for both latch pairs would have grown the wrong devices.
+     - Each pair is referred by its own factor. The first cut measured them with 10 mV gate-offset sources (input 1.0, NMOS latch 0.76, PMOS latch 0.006 at tt).
+     - First-cut sizing note, section 3. The sizer is ``zinlatch:sizer``.
+   * - R5
+     - high
+     - 0.1 fF on ``p`` alone moves the trip point by tens of mV, and a dummy gated to vss on a diffusion of ``p`` is an extra device.
+     - ``p``/``q`` and ``lp``/``ln`` are drawn as mirror images, and dummies are tied wholly to vss. The extracted capacitances are compared in the first-cut sizing note.
+     - First-cut sizing note, section 5. The symmetry report is ``zinlatch:layoutcheck``.
+   * - R6
+     - high
+     - An offset search fixed at +-100 mV pins at its end when a fault moves the trip point by hundreds of mV, so the fault goes unseen.
+     - The offset bench brackets from +-64 mV, doubling towards the trip point up to 1.6 V, then bisects to 0.1 mV. A trip point beyond 1.6 V prints +-1600 mV, which fails the row.
+     - ``tests/test_offset_search.py``: trip points from 12 mV to 1.599 V, two beyond the widest bracket, and a half-width input device (110.6 mV at tt).
+   * - R7
+     - medium
+     - Fixed skews at the aggressor's sources put its bounce after the decision at ss_cold, and only one edge direction was planned.
+     - The aggressor bench will measure the chain delay per corner, align its last stage with the enable pin and sweep both directions.
+     - Not built yet: ``strongarm:spec:supply_shift``.
+   * - R8
+     - medium
+     - Input levels spaced for the wrong corner leave one mixed level, and the probit fit then returns 0 or its bound.
+     - A first pass finds the trip point, a coarse pass sets the spacing, and the fit needs three mixed levels and an inner optimum.
+     - Not built yet: ``strongarm:spec:noise``.
+   * - R9
+     - medium
+     - A fault patch that names no build leaves the clean netlist and GDS in the copy, so the fault is never caught.
+     - Each ``[[fault]]`` has ``build = "make views"``, which remakes the netlist, GDS and LEF from the patched sources.
+     - ``output_short`` in ``signoff/strongarm.toml``, tried with ``signoff run --only faults``. The other faults are ``zinlatch:fault:*``.
+   * - R10
+     - high
+     - The CI budget was undercounted, and ngspice ran multithreaded by default.
+     - Every ngspice run of the project sets one thread, and each issue measures its share of the budget.
+     - The control block of every bench sets ``num_threads=1``. CPU and wall time of ``.ci/run`` are recorded with each landing.
+
+2 Second review
+---------------
+
+The cases of the second review are listed below. A case that holds for a part not built yet is kept as a rule in the reason of its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Case
+     - State
+     - Covered by
+   * - S1
+     - The noise bench takes every density from the evaluation operating point, where the precharge switches are off, so the kT/C noise that they leave on ``p`` and ``q`` is missed.
+     - Not built yet. The noise bench must give the precharge switches their on-state density until the enable edge, and the other devices their evaluation density after it, and check the precharged nodes once against kT/C.
+     - ``strongarm:spec:noise``.
+   * - S2
+     - Delay could be timed on a rise that both outputs make before the decision.
+     - Fixed. Delay is taken to the last 50 % crossing of either output while the enable is high, for both input polarities, and the losing output's peak is printed. On the extracted first cut the losing output peaks at 503 mV at most (ff_hot, 5 mV input), a quarter of the supply, so only one output crosses 50 %.
+     - ``tests/test_decision.py`` (a losing pulse just over and just under half supply).
+   * - S3
+     - The supply-shift bench on a matched amplifier reads about 0 mV however sensitive the circuit is.
+     - Not built yet. The aggressor bench must run the quiet and the aggressor searches on the same mismatch sample, for a fixed set of seeds that includes large offsets of both signs, and report the worst shift.
+     - ``strongarm:spec:supply_shift``.
+   * - S4
+     - Offset under mismatch is never run at ss_hot or ff_cold.
+     - Held. The extracted first cut at ss_hot and ff_cold was run once with 40 samples, and misses the row there as it does at the CI corners (54.6 and 52.0 mV, section 3 of the first-cut sizing note). The crossing run must add both corners to the offset bench with 40 fixed-seed samples.
+     - ``zinlatch:crossings``.
+   * - S5
+     - An aggressor chosen so that the clean block passes would in effect ease the limit.
+     - Not built yet. The aggressor is fixed from the column's surroundings before any shift is simulated: sky130_fd_sc_hd buf_1, buf_4 and buf_16 into 200 fF on a 5 ohm grid. The study may only make it harsher, and a clean block that misses the row stays listed.
+     - ``strongarm:spec:supply_shift``.

@@ -1,0 +1,208 @@
+First-cut sizing of strongarm_sa
+================================
+
+The first cut of ``strongarm_sa`` starts from the best point of the plan's review (input pair W=3 L=0.3, tail W=0.6, NMOS latch W=3, PMOS latch W=0.5, precharge W=0.6, output inverters P 0.8 and N 0.42, all L=0.15 unless given). That point misses the delay row once the layout's wiring is added, so the tail and the output inverter's PMOS were widened. No point of this circuit holds the offset and energy rows, which confirms the review's finding R3. Those two rows stay open until the circuit changes.
+
+1 Sizes
+-------
+
+The first-cut sizes are held in ``sizes/strongarm_sa.toml`` and are listed in the following table. Widths are the total of all fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Devices
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+   * - tail
+     - Mtail
+     - nfet_01v8
+     - 1.0
+     - 0.15
+     - 1
+   * - input
+     - Minp, Minn
+     - nfet_01v8
+     - 3.0
+     - 0.3
+     - 4
+   * - latch_n
+     - Mnlp, Mnln
+     - nfet_01v8
+     - 3.0
+     - 0.15
+     - 2
+   * - latch_p
+     - Mplp, Mpln
+     - pfet_01v8
+     - 0.5
+     - 0.15
+     - 1
+   * - precharge
+     - Mpcp, Mpcq, Mpclp, Mpcln
+     - pfet_01v8
+     - 0.6
+     - 0.15
+     - 1
+   * - inverter_p
+     - Mbpp, Mbpn
+     - pfet_01v8
+     - 2.0
+     - 0.15
+     - 2
+   * - inverter_n
+     - Mbnp, Mbnn
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+
+2 Delay
+-------
+
+At the review's point the 50 mV decision takes 592 ps at ss_cold on the schematic. The node voltages of that run show where the time goes. The enable reaches 50 % at 9.13 ns, ``p`` and ``q`` are down by a threshold within about 100 ps, and ``lp`` has fallen to 0.4 V by 9.40 ns. The output inverter then needs another 340 ps to bring ``outp`` through 0.81 V, because a 0.8 um PMOS at ss_cold slews the 20 fF load at about 2.4 V/ns (about 47 uA) in that run. The output inverter is therefore the largest share, and the integration the smallest.
+
+A larger inverter PMOS shortens the output stage almost in proportion to its width, at the cost of gate load on ``lp`` and ``ln`` and more crowbar current while they fall. A wider tail shortens integration and regeneration, but it raises the input pair's overdrive and with it the offset (section 3). With the review's point, the extracted cell took 803 ps at ss_cold, and the wiring alone accounted for 253 ps of it. The first cut takes the inverter PMOS to 2.0 um in two fingers and the tail to 1.0 um. On the schematic this gives 326 ps at ss_cold and 344 ps at ss_hot, the worst corner (``signoff sim signoff/strongarm.toml decision offset --schematic`` on the first-cut sizes).
+
+3 Offset
+--------
+
+The input offset was measured with 10 mV sources in series with one gate of each pair, at tt and without mismatch, on the review's point. The trip point moved by the factors listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Trip-point shift per gate offset
+   * - input (Minp)
+     - 1.006
+   * - NMOS latch (Mnlp)
+     - 0.756
+   * - PMOS latch (Mplp)
+     - 0.006
+   * - precharge of lp (Mpclp)
+     - 0.025
+   * - tail, inverters, other precharge switches
+     - 0.013 or less
+
+The PMOS latch has almost no effect, because ``lp`` and ``ln`` have separated before either PMOS device turns on. The NMOS latch is referred almost one to one. With 40 samples of the kit's mismatch at tt, the review's point gives a sigma of 14.8 mV. Doubling the input pair's area takes sigma to 11.4 mV (W=6) or 12.5 mV (L=0.6), while doubling the NMOS latch's area takes it only to 14.1 mV (W=6) or 15.1 mV (L=0.3). The input pair dominates. At a common mode of vdd - 25 mV the input devices run at a high overdrive, where a mismatch of beta moves the trip point by (delta beta / beta) times Vov / 2, so its current-factor mismatch is likely the larger part. The threshold and current-factor shares were not separated by simulation.
+
+A random search of 48 points on the schematic (input W from 3 to 6 um at L 0.15 to 0.5, tail 0.42 to 1.5 um, NMOS latch 2 to 4 um, PMOS latch 0.42 to 1 um, precharge 0.42 to 0.6 um, inverter PMOS 1 to 1.6 um, 20 mismatch samples at tt each) found no sigma below 11.0 mV. The 30 mV row needs about 9.5 mV. Every point at or under 11.7 mV took more than 600 ps at ss_cold on the schematic or drew more than 300 fJ at ff_hot. The search script was a study outside the repository and is not kept. The sizer of a later issue replaces it.
+
+The wider tail of the first cut raises sigma from 14.7 mV to 16.7 mV at tt on the schematic. The offset row fails with either, and the delay row holds only with the wider tail, so the first cut takes it. The figures of the first cut over 40 samples are listed below. The schematic column comes from ``signoff sim signoff/strongarm.toml decision offset --schematic``, the extracted column at tt, ss_cold and ff_hot from ``signoff run signoff/strongarm.toml``, and the extracted column at ss_hot and ff_cold from ``signoff sim signoff/strongarm.toml offset --corner ss_hot,ff_cold --samples 40``, all on the first-cut layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma, schematic (mV)
+     - Sigma, extracted (mV)
+     - Mean, extracted (mV)
+     - Worst of mean +- 3 sigma, extracted (mV)
+   * - tt
+     - 16.7
+     - 17.9
+     - 0.11
+     - 53.8
+   * - ss_cold
+     - 15.8
+     - 17.3
+     - -0.04
+     - -52.0
+   * - ss_hot
+     - not run
+     - 18.2
+     - 0.07
+     - 54.6
+   * - ff_cold
+     - not run
+     - 17.3
+     - -0.01
+     - 52.0
+   * - ff_hot
+     - 17.8
+     - 18.9
+     - 0.31
+     - 57.0
+
+4 Energy
+--------
+
+The energy row counts the charge drawn by the supply pin over one period and by the enable pin over its rising half, times vdd. The hand figures of its two fixed parts are compared with the bench in ``tests/test_energy_hand.py`` at tt on the schematic. The 20 fF load accounts for C vdd squared, 64.8 fJ, where the bench gives 65.4 fJ as the difference between runs with and without the loads. The enable drives the tail gate and the four precharge gates. Their oxide capacitance, from toxe = 4.148 nm, is 3.75 fF on the review's point, or 12.1 fJ at 1.8 V, where the bench gives 11.6 fJ.
+
+On the review's point at ff_hot and a 5 mV input, the schematic draws 234 fJ. Without the output loads it draws 161 fJ (75 fJ less), and without the output inverters 130 fJ (the inverters' own share is 31 fJ). The core thus draws about 115 fJ and the enable 15 fJ, where the plan allows 40 fJ and 20 fJ. The nodes ``p`` and ``q`` both discharge fully in every decision, so the core's energy follows their capacitance, and the input pair's drains and the NMOS latch's sources set most of it. No size found in the search brought the schematic under 232 fJ, so the energy row needs the circuit change of the plan (a dynamic-bias tail, then integration capacitance).
+
+5 Layout and extraction
+-----------------------
+
+The cell is drawn by ``layout/strongarm_sa.tcl`` in 9.6 um by 9.6 um (92.16 um2), inside a P+ tap ring on li1 and metal 1. The input pair is a two-row cross-coupled quad, so that ``p`` and ``q`` are mirror images with one crossing between them. Two small metal plates, sized from extraction and from the simulated trip point, even out what the crossings leave unequal. The extracted wiring capacitance of the inner nets is listed below (``signoff run signoff/strongarm.toml``, first-cut layout, all capacitors on each net summed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring C (fF)
+     - Pair difference (fF)
+   * - p, q
+     - 2.758, 2.770
+     - C(p) - C(q) = -0.0125
+   * - lp, ln
+     - 3.397, 3.404
+     - C(lp) - C(ln) = -0.0073
+   * - tail
+     - 3.001
+     -
+   * - clk
+     - 3.633
+     -
+   * - outp, outn
+     - 1.095, 1.093
+     -
+
+The mean trip point of 40 samples is within 0.31 mV of zero at every corner, so the remaining imbalance costs far less than the 3 mV that the plan budgets for it. Note that equal totals are not zero offset. The trip point moves by up to about 0.15 mV per aF of unequal coupling to ``clk`` or to the far half, so the plates were sized on the trip point.
+
+The wiring slows the cell and raises its energy. With the review's point and the first layout, the ss_cold delay grew from 592 ps to 803 ps, of which shorting the wiring resistors recovered 80 ps and removing the wiring capacitors another 173 ps. The second layout cut the wiring of ``p``, ``q``, ``lp``, ``ln`` and ``tail`` by 25 to 36 % and the lp-ln coupling from 1.35 fF to 0.80 fF. The extracted figures of the first cut are listed in the following table (``signoff run signoff/strongarm.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, 50 mV (ps)
+     - Energy, worst input (fJ)
+     - Enable share (fJ)
+     - Losing output's peak, 5 mV (mV)
+   * - tt
+     - 300.5
+     - 247.5
+     - 26.8
+     - 183
+   * - ss_cold
+     - 442.1
+     - 183.4
+     - 20.7
+     - 5
+   * - ss_hot
+     - 455.6
+     - 207.5
+     - 21.7
+     - 236
+   * - ff_cold
+     - 214.7
+     - 298.4
+     - 32.8
+     - 204
+   * - ff_hot
+     - 239.0
+     - 354.4
+     - 34.0
+     - 503
+
+The delay row holds at every corner, with 44 ps to spare at ss_hot. The energy row fails at every corner but ss_cold. The enable's share doubles after extraction (17.7 fJ on the schematic at ff_hot), because the clock trunks add 3.6 fF and couple to nodes that fall while the enable rises. The losing output rises to at most 503 mV (ff_hot, 5 mV input), a quarter of the supply, so only one output crosses 50 % in any run.
+
+6 Open rows
+-----------
+
+The offset and energy rows stay in ``signoff/pending`` with the figures above. Both need the circuit change of the plan, and the sizer of a later issue must also count the wiring: about 3 fF on each of ``p``, ``q``, ``lp`` and ``ln``, and 3.6 fF on the enable.

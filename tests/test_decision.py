@@ -1,0 +1,159 @@
+#----------------------------------------------------------------------
+# test_decision.py   delay and energy figures of the decision bench
+#----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from zinlatch import benches
+
+VDD = 1.8
+STEP = 1e-12
+EDGE = 20e-12
+RISES = (1e-9, 5e-9, 9e-9)
+HIGH = 2e-9
+
+
+def ramp(time, start, width):
+    return np.clip((time - start) / width, 0, 1)
+
+
+def wave(level, delay=150e-12, loser_peak=0.0, loser_at=60e-12, supply_charge=50e-15, clock_charge=8e-15):
+    """Three periods of an ideal amplifier: outputs, a supply pulse and the enable's charge and discharge."""
+    time = np.arange(0, 13.2e-9, STEP)
+    clk = sum(VDD * (ramp(time, rise, EDGE) - ramp(time, rise + HIGH, EDGE)) for rise in RISES)
+    enable = RISES[2] + EDGE / 2
+    winner = VDD * (ramp(time, enable + delay - 25e-12, 50e-12) - ramp(time, RISES[2] + HIGH, 50e-12))
+    bump = np.exp(-((time - enable - loser_at) / 20e-12) ** 2)
+    loser = loser_peak * bump
+    supply = np.zeros_like(time)
+    current = supply_charge / 200e-12
+    supply[(time >= enable) & (time < enable + 200e-12)] = -current
+    sense = np.zeros_like(time)
+    sense[(time >= RISES[2]) & (time < RISES[2] + EDGE)] = clock_charge / EDGE
+    sense[(time >= RISES[2] + HIGH) & (time < RISES[2] + HIGH + EDGE)] = -clock_charge / EDGE
+    outp, outn = (winner, loser) if level > 0 else (loser, winner)
+    return dict(zip(benches.DECISION_COLUMNS, (time, clk, outp, outn, supply, sense)))
+
+
+def write(folder, level, data):
+    path = folder / f"decision_{level:g}"
+    rows = np.column_stack([data[name] for name in benches.DECISION_COLUMNS])
+    with open(path, "w") as stream:
+        stream.write(" ".join(benches.DECISION_COLUMNS) + "\n")
+        np.savetxt(stream, rows, fmt="%.10e")
+    return path
+
+
+def folder_of(tmp_path, **per_level):
+    for level in (0.05, -0.05, 0.005, -0.005):
+        write(tmp_path, level, wave(level, **per_level.get(str(level), {})))
+    return tmp_path
+
+
+def figures(folder):
+    lines, notes = benches.decision_report(folder, VDD)
+    return dict(lines), notes
+
+
+#----------------------------------------------------------------------
+# Energy against a hand calculation
+#----------------------------------------------------------------------
+
+def test_energy_is_vdd_times_supply_and_rising_enable_charge(tmp_path):
+    values, _ = figures(folder_of(tmp_path))
+    assert values["energy_fj"] == pytest.approx(VDD * (50e-15 + 8e-15) * 1e15, rel=2e-3)
+    assert values["clock_energy_fj"] == pytest.approx(VDD * 8e-15 * 1e15, rel=2e-3)
+
+
+def test_energy_takes_the_worse_level_in_either_order(tmp_path):
+    high = {"supply_charge": 70e-15}
+    for name, level in (("a", "0.005"), ("b", "-0.05")):
+        (tmp_path / name).mkdir()
+        values, _ = figures(folder_of(tmp_path / name, **{level: high}))
+        assert values["energy_fj"] == pytest.approx(VDD * 78e-15 * 1e15, rel=2e-3)
+
+
+#----------------------------------------------------------------------
+# Delay
+#----------------------------------------------------------------------
+
+def test_delay_is_the_slower_polarity_in_either_order(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    values, _ = figures(folder_of(tmp_path / "a", **{"0.05": {"delay": 300e-12}}))
+    assert values["delay_ps"] == pytest.approx(300, abs=1)
+    values, _ = figures(folder_of(tmp_path / "b", **{"-0.05": {"delay": 300e-12}}))
+    assert values["delay_ps"] == pytest.approx(300, abs=1)
+    assert values["delay_p50_ps"] == pytest.approx(150, abs=1)
+
+
+def test_delay_waits_for_a_loser_pulse_just_over_half_supply(tmp_path):
+    late = {"loser_peak": VDD / 2 + 0.01, "loser_at": 250e-12}
+    values, _ = figures(folder_of(tmp_path, **{"0.05": late}))
+    assert values["delay_ps"] > 250
+
+
+def test_delay_ignores_a_loser_pulse_just_under_half_supply(tmp_path):
+    late = {"loser_peak": VDD / 2 - 0.01, "loser_at": 250e-12}
+    values, _ = figures(folder_of(tmp_path, **{"0.05": late}))
+    assert values["delay_ps"] == pytest.approx(150, abs=1)
+    assert values["loser_peak_p50_mv"] == pytest.approx((VDD / 2 - 0.01) * 1e3, rel=1e-2)
+
+
+def test_wrong_decision_prints_no_delay(tmp_path):
+    folder_of(tmp_path)
+    write(tmp_path, 0.05, wave(-0.05))
+    values, notes = figures(tmp_path)
+    assert "delay_ps" not in values
+    assert any("wrong" in note for note in notes)
+
+
+#----------------------------------------------------------------------
+# Inputs that must fail
+#----------------------------------------------------------------------
+
+def test_missing_level_fails(tmp_path):
+    folder_of(tmp_path)
+    (tmp_path / "decision_-0.005").unlink()
+    with pytest.raises(benches.BenchError, match="-5 mV"):
+        figures(tmp_path)
+
+
+def test_garbled_row_fails(tmp_path):
+    folder_of(tmp_path)
+    path = tmp_path / "decision_0.05"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500][:20] + " x.y"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(benches.BenchError, match="not a row of numbers"):
+        figures(tmp_path)
+
+
+def test_wrong_columns_fail(tmp_path):
+    folder_of(tmp_path)
+    path = tmp_path / "decision_0.005"
+    text = path.read_text().replace("i(vsense)", "i(vclk)", 1)
+    path.write_text(text)
+    with pytest.raises(benches.BenchError, match="columns"):
+        figures(tmp_path)
+
+
+def test_empty_file_fails(tmp_path):
+    folder_of(tmp_path)
+    (tmp_path / "decision_0.05").write_text("")
+    with pytest.raises(benches.BenchError, match="empty"):
+        figures(tmp_path)
+
+
+def test_two_periods_fail(tmp_path):
+    folder_of(tmp_path)
+    data = wave(0.05)
+    keep = data["time"] < 8e-9
+    write(tmp_path, 0.05, {name: values[keep] for name, values in data.items()})
+    with pytest.raises(benches.BenchError, match="rises 2 times"):
+        figures(tmp_path)
+
+
+def test_command_line_exits_nonzero_on_missing_folder(tmp_path, capsys):
+    assert benches.main(["decision", "--dir", str(tmp_path / "none"), "--vdd", "1.8"]) == 1

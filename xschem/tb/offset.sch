@@ -1,0 +1,135 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {offset testbench of strongarm_sa: trip point of one mismatch sample} -400 -300 0 0 0.4 0.4 {}
+C {../strongarm_sa.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 -40 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} -80 0 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} -80 40 0 0 {name=l3 lab=inn}
+C {lab_pin.sym} 80 -20 0 1 {name=l4 lab=outp}
+C {lab_pin.sym} 80 20 0 1 {name=l5 lab=outn}
+C {lab_pin.sym} 0 -100 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 0 100 0 0 {name=l7 lab=0}
+C {sky130_stdcells/clkbuf_4.sym} -300 -140 0 0 {name=xclk VGND=0 VNB=0 VPB=vbuf VPWR=vbuf prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -340 -140 0 0 {name=l8 lab=clk_in}
+C {lab_pin.sym} -260 -140 0 1 {name=l9 lab=clk_drive}
+C {vsource.sym} -500 200 0 0 {name=Vdut value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -500 170 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} -500 230 0 0 {name=l11 lab=0}
+C {vsource.sym} -400 200 0 0 {name=Vbuf value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -400 170 0 0 {name=l12 lab=vbuf}
+C {lab_pin.sym} -400 230 0 0 {name=l13 lab=0}
+C {vsource.sym} -300 200 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.3n 20p 20p 1.98n 4n)" savecurrent=false}
+C {lab_pin.sym} -300 170 0 0 {name=l14 lab=clk_in}
+C {lab_pin.sym} -300 230 0 0 {name=l15 lab=0}
+C {vsource.sym} -200 200 0 0 {name=Vsense value=0 savecurrent=false}
+C {lab_pin.sym} -200 170 0 0 {name=l16 lab=clk_drive}
+C {lab_pin.sym} -200 230 0 0 {name=l17 lab=clk}
+C {vsource.sym} -100 200 0 0 {name=Vinp value="\{vcm + vid / 2\}" savecurrent=false}
+C {lab_pin.sym} -100 170 0 0 {name=l18 lab=inp}
+C {lab_pin.sym} -100 230 0 0 {name=l19 lab=0}
+C {vsource.sym} 0 200 0 0 {name=Vinn value="\{vcm - vid / 2\}" savecurrent=false}
+C {lab_pin.sym} 0 170 0 0 {name=l20 lab=inn}
+C {lab_pin.sym} 0 230 0 0 {name=l21 lab=0}
+C {capa.sym} 200 200 0 0 {name=Coutp value=20f m=1}
+C {lab_pin.sym} 200 170 0 0 {name=l22 lab=outp}
+C {lab_pin.sym} 200 230 0 0 {name=l23 lab=0}
+C {capa.sym} 300 200 0 0 {name=Coutn value=20f m=1}
+C {lab_pin.sym} 300 170 0 0 {name=l24 lab=outn}
+C {lab_pin.sym} 300 230 0 0 {name=l25 lab=0}
+C {code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value="
+.param vdd=1.8
+.param vid=0
+.param vcm=\{vdd - 0.025\}
+.control
+set num_threads=1
+
+* bracket from +-64 mV, doubled towards the trip point up to 1.6 V
+let low = -1.6
+let high = 1.6
+let level = 0.064
+let side = 0
+let state = 0
+let steps = 0
+while state = 0
+  alterparam vid = $&level
+  reset
+  tran 5p 2.3n 0 10p
+  meas tran vp find v(outp) at=2.25n
+  meas tran vn find v(outn) at=2.25n
+  let steps = steps + 1
+  if vp > vn
+    let high = level
+    if side > 0
+      let state = 1
+    end
+    let side = -1
+  else
+    let low = level
+    if side < 0
+      let state = 1
+    end
+    let side = 1
+  end
+  if state = 0
+    if abs(level) >= 1.6
+      let state = 2
+    end
+    if steps > 8
+      let state = 3
+    end
+  end
+  if state = 0
+    if steps = 1
+      let level = side * 0.064
+      if side > 0
+        let level = 0.128
+      end
+    else
+      let level = side * abs(level) * 2
+    end
+    if abs(level) > 1.6
+      let level = side * 1.6
+    end
+  end
+end
+
+* bisection to 0.1 mV
+if state = 1
+  let steps = 0
+  while high - low > 0.0001
+    let level = (low + high) / 2
+    alterparam vid = $&level
+    reset
+    tran 5p 2.3n 0 10p
+    meas tran vp find v(outp) at=2.25n
+    meas tran vn find v(outn) at=2.25n
+    if vp > vn
+      let high = level
+    else
+      let low = level
+    end
+    let steps = steps + 1
+    if steps > 20
+      let low = high
+      let state = 4
+    end
+  end
+end
+if state = 1
+  let offset = (low + high) / 2 * 1000
+  echo offset_mv = $&offset
+end
+if state = 2
+  echo note: the trip point lies beyond the widest bracket of 1.6 V
+  let offset = side * 1600
+  echo offset_mv = $&offset
+end
+if state > 2
+  echo error: the offset search did not end
+end
+.endc
+"}

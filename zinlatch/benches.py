@@ -1,0 +1,182 @@
+#----------------------------------------------------------------------
+# benches.py   figures from the waveforms that the benches write
+#----------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+DECISION_COLUMNS = ("time", "v(clk)", "v(outp)", "v(outn)", "i(vdut)", "i(vsense)")
+DELAY_LEVEL = 0.05
+ENERGY_LEVELS = (0.05, 0.005)
+
+
+class BenchError(Exception):
+    """The waveforms can't be read, or don't hold what the figure needs."""
+
+
+#----------------------------------------------------------------------
+# Waveform files
+#----------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as arrays."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (FileNotFoundError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    names = lines[0].split()
+    if tuple(names) != tuple(columns):
+        raise BenchError(f"{path}: columns {' '.join(names)}, not {' '.join(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != len(columns) or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}:{number}: {len(values)} values or one not finite, where {len(columns)} are expected")
+        rows.append(values)
+    if len(rows) < 3:
+        raise BenchError(f"{path}: {len(rows)} rows")
+    data = np.array(rows).T
+    if np.any(np.diff(data[0]) < 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return dict(zip(columns, data))
+
+
+def crossings(time, value, level):
+    """[(time, +1 rising or -1 falling)] where value crosses level, interpolated linearly."""
+    above = value > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+        found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral of value over [start, stop], with the ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+#----------------------------------------------------------------------
+# Decision bench
+#----------------------------------------------------------------------
+
+def decision(wave, vdd, level):
+    """Delay, energy and the enable's energy of the third period of one run at the input level (V)."""
+    time, clk = wave["time"], wave["v(clk)"]
+    half = vdd / 2
+    edges = crossings(time, clk, half)
+    rising = [moment for moment, sense in edges if sense > 0]
+    if len(rising) < 3:
+        raise BenchError(f"the enable rises {len(rising)} times, where three periods are needed")
+    enable, period = rising[2], rising[2] - rising[1]
+    falling = [moment for moment, sense in edges if sense < 0 and moment > enable]
+    if not falling:
+        raise BenchError("the enable does not fall after its third rise")
+    release = falling[0]
+
+    # decision at the end of evaluation
+    winner, loser = ("v(outp)", "v(outn)") if level > 0 else ("v(outn)", "v(outp)")
+    final = {name: float(np.interp(release, time, wave[name])) for name in (winner, loser)}
+    correct = final[winner] > half and final[loser] < half
+
+    # last 50 % crossing of either output while enabled
+    during = [moment for name in (winner, loser) for moment, _ in crossings(time, wave[name], half) if enable < moment < release]
+    evaluating = (time >= enable) & (time <= release)
+    loser_peak = float(np.max(wave[loser][evaluating]))
+
+    # supply over one period, enable over its rising half
+    start = enable - period / 4
+    supply = -integral(time, wave["i(vdut)"], start, start + period)
+    clock = integral(time, wave["i(vsense)"], start, start + period / 2)
+    return {
+        "correct": correct,
+        "delay": max(during) - enable if correct and during else None,
+        "energy": vdd * (supply + clock),
+        "clock_energy": vdd * clock,
+        "loser_peak": loser_peak,
+    }
+
+
+def decision_files(folder):
+    """{level in V: path} of the decision bench's waveform files."""
+    found = {}
+    for path in sorted(Path(folder).glob("decision_*")):
+        match = re.fullmatch(r"decision_([-+]?\d*\.?\d+(?:e[-+]?\d+)?)", path.name)
+        if not match:
+            raise BenchError(f"{path}: not a decision waveform name")
+        found[float(match[1])] = path
+    for level in ENERGY_LEVELS:
+        for signed in (level, -level):
+            if not any(math.isclose(signed, key, rel_tol=1e-9) for key in found):
+                raise BenchError(f"{folder}: no waveform at {signed * 1e3:g} mV")
+    return found
+
+
+def decision_report(folder, vdd):
+    """The figures of the decision bench, as (name, value) lines in print order."""
+    results = {level: decision(read_wrdata(path, DECISION_COLUMNS), vdd, level) for level, path in decision_files(folder).items()}
+    lines, notes = [], []
+    for level, result in sorted(results.items()):
+        tag = f"{'p' if level > 0 else 'n'}{abs(level) * 1e3:g}"
+        lines.append((f"energy_{tag}_fj", result["energy"] * 1e15))
+        lines.append((f"loser_peak_{tag}_mv", result["loser_peak"] * 1e3))
+        if result["delay"] is not None:
+            lines.append((f"delay_{tag}_ps", result["delay"] * 1e12))
+        if not result["correct"]:
+            notes.append(f"wrong or unfinished decision at {level * 1e3:g} mV")
+
+    delays = [result["delay"] for level, result in results.items() if math.isclose(abs(level), DELAY_LEVEL)]
+    if all(delay is not None for delay in delays):
+        lines.append(("delay_ps", max(delays) * 1e12))
+    else:
+        notes.append("delay_ps is not printed, because a 50 mV decision failed")
+    worst = max((result for level, result in results.items() if any(math.isclose(abs(level), chosen) for chosen in ENERGY_LEVELS)),
+                key=lambda result: result["energy"])
+    lines += [("energy_fj", worst["energy"] * 1e15), ("clock_energy_fj", worst["clock_energy"] * 1e15)]
+    return lines, notes
+
+
+#----------------------------------------------------------------------
+# Command line
+#----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the figures of a strongarm_sa bench from its waveforms")
+    parser.add_argument("bench", choices=["decision"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
+    arguments = parser.parse_args(argv)
+    if arguments.vdd is None:
+        parser.error("give --vdd, or run under signoff, which sets SIGNOFF_VDD")
+    try:
+        lines, notes = decision_report(arguments.dir, arguments.vdd)
+    except BenchError as error:
+        print(f"decision bench: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
