@@ -1,7 +1,7 @@
 Design review findings of strongarm_sa
 ======================================
 
-The plan of the StrongARM amplifier was reviewed twice before design work. The first review gave the findings R1 to R10, and the plan was changed for each. A second review of the plan and the specification gave the cases S1 to S5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 1 First review
 --------------
