@@ -131,7 +131,24 @@ The wider tail of the first cut raises sigma from 14.7 mV to 16.7 mV at tt on th
 4 Energy
 --------
 
-The energy row counts the charge drawn by the supply pin over one period and by the enable pin over its rising half, times vdd. The hand figures of its two fixed parts are compared with the bench in ``tests/test_energy_hand.py`` at tt on the schematic. The 20 fF load accounts for C vdd squared, 64.8 fJ, where the bench gives 65.4 fJ as the difference between runs with and without the loads. The enable drives the tail gate and the four precharge gates. Their oxide capacitance, from toxe = 4.148 nm, is 3.75 fF on the review's point, or 12.1 fJ at 1.8 V, where the bench gives 11.6 fJ.
+The energy row counts the charge drawn by the supply pin over one period and by the enable pin over its rising half, times vdd. The hand figures of its two fixed parts are compared with the bench in ``tests/test_energy_hand.py`` at tt on the schematic, as listed below. The load's figure is the difference between runs with and without the 20 fF loads. The enable drives the tail gate and the four precharge gates, whose oxide capacitance follows from toxe = 4.148 nm (4.25 fF on the first-cut sizes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Hand (fJ)
+     - Bench, first cut (fJ)
+     - Bench, review's point (fJ)
+   * - load, C vdd squared
+     - 64.8
+     - 65.8
+     - 65.4
+   * - enable, C_ox W L vdd squared
+     - 13.8 (12.1 on the review's point)
+     - 13.4
+     - 11.6
+
 
 On the review's point at ff_hot and a 5 mV input, the schematic draws 234 fJ. Without the output loads it draws 161 fJ (75 fJ less), and without the output inverters 130 fJ (the inverters' own share is 31 fJ). The core thus draws about 115 fJ and the enable 15 fJ, where the plan allows 40 fJ and 20 fJ. The nodes ``p`` and ``q`` both discharge fully in every decision, so the core's energy follows their capacitance, and the input pair's drains and the NMOS latch's sources set most of it. No size found in the search brought the schematic under 232 fJ, so the energy row needs the circuit change of the plan (a dynamic-bias tail, then integration capacitance).
 
