@@ -39,7 +39,7 @@ proc size {role key} {
 foreach {role fingers} {tail 1 input 4 latch_n 2 latch_p 1 precharge 1 inverter_p 2 inverter_n 1} {
     if {[size $role nf] != $fingers} {
         puts stderr "strongarm_sa.tcl: $role has nf = [size $role nf], the floorplan is drawn for $fingers"
-        quit -noprompt
+        exit 1
     }
 }
 
@@ -51,7 +51,7 @@ foreach role {tail input latch_n latch_p precharge inverter_p inverter_n} {
     set length($role) [expr {round([size $role l] / 0.01) * 0.01}]
     if {abs($width($role) - $exact) > 0.01 * $exact} {
         puts stderr "strongarm_sa.tcl: $role finger width $exact does not snap within 1 %"
-        quit -noprompt
+        exit 1
     }
 }
 

@@ -1,0 +1,44 @@
+#----------------------------------------------------------------------
+# decks.py   benches run by ngspice outside sign-off, for tests
+#----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
+
+
+def need(path):
+    if not Path(path).exists():
+        pytest.fail(f"{path} is missing: run 'make' first, with PDK_ROOT set")
+    return Path(path)
+
+
+def bench_body(name):
+    """The netlisted bench without xschem's copy of the amplifier, so that a test can give its own."""
+    text = need(ROOT / "build" / "benches" / f"{name}.spice").read_text()
+    return re.sub(r"(?ms)^\.subckt strongarm_sa\b.*?^\.ends\b[^\n]*\n", "", text).replace("\n.end\n", "\n")
+
+
+def kit_lines(corner="tt"):
+    """The kit's models at a corner and its standard cells, for the clock buffer."""
+    need(LIBRARY / "libs.tech")
+    return [f".lib {LIBRARY}/libs.tech/combined/sky130.lib.spice {corner}",
+            f".include {LIBRARY}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+            ".temp 27"]
+
+
+def run(folder, title, lines, body):
+    """Run one deck in its own folder and return what ngspice printed. A failed run fails the test."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.sp").write_text("\n".join([f"* {title}", *lines, body, ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"HOME": str(folder)}, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
