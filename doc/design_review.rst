@@ -1,7 +1,7 @@
 Design review findings of strongarm_sa
 ======================================
 
-Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, the revised plan was reviewed once more and gave the findings T1 to T5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 1 First review
 --------------
@@ -101,3 +101,43 @@ The cases of the second review are listed below. A case that holds for a part no
      - An aggressor chosen so that the clean block passes would in effect ease the limit.
      - Not built yet. The aggressor is fixed from the column's surroundings before any shift is simulated: sky130_fd_sc_hd buf_1, buf_4 and buf_16 into 200 fF on a 5 ohm grid. The study may only make it harsher, and a clean block that misses the row stays listed.
      - ``strongarm:spec:supply_shift``.
+
+3 Review of the revised plan
+----------------------------
+
+The findings of the review of the revised plan are listed in the following table. T1 and T3 concern the two benches, which now decide in steady state. T2, T4 and T5 concern the sizer, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - high
+     - A sizer that minimises energy would shrink the ``lp``/``ln`` precharge to 0.42 um, where a previous decision moves the next trip point by 7 to 56 mV at ss, and no gated figure saw it, because the decision bench held one input for all three periods.
+     - The decision bench flips the input in each precharge, so the measured third decision follows one of the opposite sign, and its post-processing refuses a run whose second period has the same sign as the third. The offset bench prints ``history_mv``, which the goal ``history`` holds within 1 mV at the five corners with nominal devices. The sizer's constraint on history is not built yet.
+     - ``tests/test_decision.py`` (a second period of the same sign fails, a wrong second decision prints no delay). ``tests/test_offset_search.py``: a behavioural amplifier with a set memory gives ``history_mv`` within 0.1 mV of it in both signs and on either side of 1 mV; the first cut without ``p``/``q`` precharge and with a 0.42 um ``lp``/``ln`` precharge (``tests/cases/strongarm_sa_weak_reset.spice``) gives 6.5 mV at ss_cold on the schematic and fails the goal, while the first cut gives -0.03 mV. On the extracted first cut, ``signoff run`` gives at most 0.03 mV at the five corners (first-cut sizing note, section 6). The sizer's part is ``zinlatch:sizer``.
+   * - T2
+     - high
+     - The study's front flattens at a sigma of 10 to 12 mV, so the offset row misses on its own, and a sizer that meets offset and then minimises energy has no feasible point.
+     - The sizer's offset target is 7.5 mV, and it reads SLSQP's exit status and fails, naming the row, where no point meets it.
+     - Not built yet: ``zinlatch:sizer``.
+   * - T3
+     - medium
+     - Without ``p``/``q`` switches, ``p`` and ``q`` start each evaluation about 0.3 V from their DC operating point, so a bench that decides from the DC solution measures another circuit.
+     - Both benches decide in the third period. Each trial of the offset search runs two conditioning periods at +200 mV or at -200 mV and then decides at the trial input; ``offset_mv`` is the mean of the two trip points and ``history_mv`` half their difference. The hand model's start level of ``p`` and ``q`` belongs to the sizer.
+     - ``xschem/tb/offset.sch`` and ``xschem/tb/decision.sch``, with ``tests/test_offset_search.py`` (trip points from 12 mV to 1.599 V, a trip point beyond the widest bracket after only one of the two conditionings). On the extracted first cut, which keeps its ``p``/``q`` switches, the conditioned offset bench gives a sigma 2.2 to 2.6 % below the bench that decided from the DC solution, on the same samples (first-cut sizing note, section 3). The hand model is ``zinlatch:sizer``.
+   * - T4
+     - medium
+     - The common-centroid input pair needs at least two fingers a device, which the study's best point did not have.
+     - The input pair has at least two fingers a device, as a bound of the sizer.
+     - Not built yet: ``zinlatch:sizer``.
+   * - T5
+     - medium
+     - Referral factors cached once go stale when the tail or latch moves, and factors simulated inside SLSQP give useless gradients.
+     - Factors are simulated on a grid, committed and interpolated, and simulated again at the final point.
+     - Not built yet: ``zinlatch:sizer``.

@@ -128,6 +128,48 @@ The wider tail of the first cut raises sigma from 14.7 mV to 16.7 mV at tt on th
      - 0.31
      - 57.0
 
+The offset bench of the first landing decided once, from the DC operating point. It now decides in the third period, after two conditioning periods at +200 mV and again after two at -200 mV, on the same sample, and prints the mean of the two trip points. On the first cut, which keeps its ``p``/``q`` switches, this lowers sigma by 2.2 to 2.6 %, and the two benches agree sample by sample within about 0.5 mV rms. The extracted figures of both benches over the same 40 samples are listed below. The conditioned column at tt, ss_cold and ff_hot comes from ``signoff run signoff/strongarm.toml``, and at ss_hot and ff_cold from ``signoff sim signoff/strongarm.toml offset --corner ss_hot,ff_cold --samples 40``, both with the conditioned benches on the first-cut layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma, DC start (mV)
+     - Sigma, conditioned (mV)
+     - Mean, conditioned (mV)
+     - Worst of mean +- 3 sigma, DC start (mV)
+     - Worst of mean +- 3 sigma, conditioned (mV)
+   * - tt
+     - 17.9
+     - 17.4
+     - 0.13
+     - 53.8
+     - 52.4
+   * - ss_cold
+     - 17.3
+     - 17.0
+     - -0.05
+     - -52.0
+     - -50.9
+   * - ss_hot
+     - 18.2
+     - 17.7
+     - 0.09
+     - 54.6
+     - 53.3
+   * - ff_cold
+     - 17.3
+     - 16.9
+     - 0.07
+     - 52.0
+     - 50.8
+   * - ff_hot
+     - 18.9
+     - 18.4
+     - 0.37
+     - 57.0
+     - 55.6
+
 4 Energy
 --------
 
@@ -217,9 +259,40 @@ The wiring slows the cell and raises its energy. With the review's point and the
      - 34.0
      - 503
 
-The delay row holds at every corner, with 44 ps to spare at ss_hot. The energy row fails at every corner but ss_cold. The enable's share doubles after extraction (17.7 fJ on the schematic at ff_hot), because the clock trunks add 3.6 fF and couple to nodes that fall while the enable rises. The losing output rises to at most 503 mV (ff_hot, 5 mV input), a quarter of the supply, so only one output crosses 50 % in any run.
+The decision bench now flips the input in each precharge, so the measured decision follows one of the opposite sign. On the first cut the figures of the table above move by at most 0.06 ps, 0.03 fJ and 0.4 mV (``signoff run signoff/strongarm.toml`` with the conditioned benches, against the run of the first landing), and the 5 mV decision is at most 1.2 ps later (ss_cold), because the ``p``/``q`` switches reset the core almost fully. The delay row holds at every corner, with 44 ps to spare at ss_hot. The energy row fails at every corner but ss_cold. The enable's share doubles after extraction (17.7 fJ on the schematic at ff_hot), because the clock trunks add 3.6 fF and couple to nodes that fall while the enable rises. The losing output rises to at most 503 mV (ff_hot, 5 mV input), a quarter of the supply, so only one output crosses 50 % in any run.
 
-6 Open rows
+6 History
+---------
+
+A decision can leave its mark on the next one, through ``p`` and ``q`` where they have no switch of their own, or through a weak ``lp``/``ln`` precharge. The offset bench therefore prints ``history_mv``, half the trip point after a +200 mV period less the trip point after a -200 mV period, and the goal ``history`` holds it within 1 mV at every corner with nominal devices. The figures of the first cut are listed below, extracted. They come from ``signoff run signoff/strongarm.toml`` with the conditioned benches, and the samples at ss_hot and ff_cold from the ``signoff sim`` run of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - History, nominal devices (mV)
+     - History, 40 samples, least and greatest (mV)
+   * - tt
+     - 0.00
+     - -0.06 to 0.03
+   * - ss_cold
+     - 0.00
+     - -0.06 to 0.00
+   * - ss_hot
+     - -0.03
+     - -0.03 to 0.03
+   * - ff_cold
+     - 0.00
+     - -0.06 to 0.06
+   * - ff_hot
+     - 0.00
+     - -0.03 to 0.03
+
+The spread is within the bisection's resolution of 0.06 mV. The bench does see a real memory. With the ``p``/``q`` switches removed and the ``lp``/``ln`` precharge narrowed to 0.42 um (``tests/cases/strongarm_sa_weak_reset.spice``, schematic, nominal devices), the first cut gives 6.53 mV at ss_cold in ``tests/test_offset_search.py``, which holds that case to a miss of the goal. The same deck, run through the tests' deck runner outside CI, gives 0.84 mV at tt, 4.41 mV at ss_hot and -2.97 mV at ff_hot, so a check at tt alone would pass it.
+
+Note that ``history_mv`` reads the memory of the last decision only where the two conditioning inputs give opposite decisions, that is, where the trip point lies within 200 mV of zero. Such a sample fails the offset row anyway.
+
+7 Open rows
 -----------
 
 The offset and energy rows stay in ``signoff/pending`` with the figures above. Both need the circuit change of the plan, and the sizer of a later issue must also count the wiring: about 3 fF on each of ``p``, ``q``, ``lp`` and ``ln``, and 3.6 fF on the enable.

@@ -20,18 +20,20 @@ def need(path):
     return Path(path)
 
 
-def bench_body(name):
+def bench_body(name, vdd=1.8):
     """The netlisted bench without xschem's copy of the amplifier, so that a test can give its own."""
     text = need(ROOT / "build" / "benches" / f"{name}.spice").read_text()
-    return re.sub(r"(?ms)^\.subckt strongarm_sa\b.*?^\.ends\b[^\n]*\n", "", text).replace("\n.end\n", "\n")
+    text = re.sub(r"(?ms)^\.subckt strongarm_sa\b.*?^\.ends\b[^\n]*\n", "", text).replace("\n.end\n", "\n")
+    assert text.count(".param vdd=1.8\n") == 1, f"{name}: the bench sets its supply other than by '.param vdd=1.8'"
+    return text.replace(".param vdd=1.8\n", f".param vdd={vdd}\n")
 
 
-def kit_lines(corner="tt"):
-    """The kit's models at a corner and its standard cells, for the clock buffer."""
+def kit_lines(process="tt", temp=27):
+    """The kit's models at a process corner and its standard cells, for the clock buffer."""
     need(LIBRARY / "libs.tech")
-    return [f".lib {LIBRARY}/libs.tech/combined/sky130.lib.spice {corner}",
+    return [f".lib {LIBRARY}/libs.tech/combined/sky130.lib.spice {process}",
             f".include {LIBRARY}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-            ".temp 27"]
+            f".temp {temp}"]
 
 
 def run(folder, title, lines, body):

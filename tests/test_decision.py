@@ -18,22 +18,46 @@ def ramp(time, start, width):
     return np.clip((time - start) / width, 0, 1)
 
 
-def wave(level, delay=150e-12, loser_peak=0.0, loser_at=60e-12, supply_charge=50e-15, clock_charge=8e-15):
-    """Three periods of an ideal amplifier: outputs, a supply pulse and the enable's charge and discharge."""
+def wave(level, delay=150e-12, loser_peak=0.0, loser_at=60e-12, supply_charge=50e-15, clock_charge=8e-15,
+         inputs=(1, -1, 1), decisions=None):
+    """Three periods of an ideal amplifier: inputs, outputs, a supply pulse and the enable's charge and discharge.
+
+    inputs and decisions give the sign of each period against the sign of level; decisions follow inputs unless given.
+    """
     time = np.arange(0, 13.2e-9, STEP)
     clk = sum(VDD * (ramp(time, rise, EDGE) - ramp(time, rise + HIGH, EDGE)) for rise in RISES)
     enable = RISES[2] + EDGE / 2
-    winner = VDD * (ramp(time, enable + delay - 25e-12, 50e-12) - ramp(time, RISES[2] + HIGH, 50e-12))
-    bump = np.exp(-((time - enable - loser_at) / 20e-12) ** 2)
-    loser = loser_peak * bump
+    sign = np.sign(level)
+
+    # input flips in the middle of each precharge
+    difference = np.full_like(time, inputs[0] * level)
+    for flip, (before, after) in zip((4e-9, 8e-9), zip(inputs, inputs[1:])):
+        difference += (after - before) * level * ramp(time, flip, 50e-12)
+    common = VDD - 0.025
+
+    # winning output of each period, the third with its set delay
+    outp, outn = np.zeros_like(time), np.zeros_like(time)
+    for rise, decided in zip(RISES, decisions or inputs):
+        crossing = rise + EDGE / 2 + (delay if rise == RISES[2] else 150e-12)
+        pulse = VDD * (ramp(time, crossing - 25e-12, 50e-12) - ramp(time, rise + HIGH, 50e-12))
+        if decided * sign > 0:
+            outp += pulse
+        else:
+            outn += pulse
+    bump = loser_peak * np.exp(-((time - enable - loser_at) / 20e-12) ** 2)
+    if level > 0:
+        outn += bump
+    else:
+        outp += bump
+
     supply = np.zeros_like(time)
     current = supply_charge / 200e-12
     supply[(time >= enable) & (time < enable + 200e-12)] = -current
     sense = np.zeros_like(time)
     sense[(time >= RISES[2]) & (time < RISES[2] + EDGE)] = clock_charge / EDGE
     sense[(time >= RISES[2] + HIGH) & (time < RISES[2] + HIGH + EDGE)] = -clock_charge / EDGE
-    outp, outn = (winner, loser) if level > 0 else (loser, winner)
-    return dict(zip(benches.DECISION_COLUMNS, (time, clk, outp, outn, supply, sense)))
+    columns = (time, clk, common + difference / 2, common - difference / 2, outp, outn, supply, sense)
+    return dict(zip(benches.DECISION_COLUMNS, columns))
 
 
 def write(folder, level, data):
@@ -103,10 +127,37 @@ def test_delay_ignores_a_loser_pulse_just_under_half_supply(tmp_path):
 
 def test_wrong_decision_prints_no_delay(tmp_path):
     folder_of(tmp_path)
-    write(tmp_path, 0.05, wave(-0.05))
+    write(tmp_path, 0.05, wave(0.05, decisions=(1, -1, -1)))
     values, notes = figures(tmp_path)
     assert "delay_ps" not in values
-    assert any("wrong" in note for note in notes)
+    assert any("wrong" in note and "at 50 mV" in note for note in notes)
+
+
+def test_wrong_second_decision_prints_no_delay(tmp_path):
+    folder_of(tmp_path)
+    write(tmp_path, -0.05, wave(-0.05, decisions=(1, 1, 1)))
+    values, notes = figures(tmp_path)
+    assert "delay_ps" not in values
+    assert any("second period, before -50 mV" in note for note in notes)
+
+
+#----------------------------------------------------------------------
+# History of the measured decision
+#----------------------------------------------------------------------
+
+@pytest.mark.parametrize("level", [0.05, -0.005])
+def test_second_period_of_the_same_sign_fails(tmp_path, level):
+    folder_of(tmp_path)
+    write(tmp_path, level, wave(level, inputs=(1, 1, 1)))
+    with pytest.raises(benches.BenchError, match="second period has the same sign as the third"):
+        figures(tmp_path)
+
+
+def test_third_period_of_the_wrong_sign_fails(tmp_path):
+    folder_of(tmp_path)
+    write(tmp_path, 0.005, wave(0.005, inputs=(-1, 1, -1)))
+    with pytest.raises(benches.BenchError, match="third period's input"):
+        figures(tmp_path)
 
 
 #----------------------------------------------------------------------

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-DECISION_COLUMNS = ("time", "v(clk)", "v(outp)", "v(outn)", "i(vdut)", "i(vsense)")
+DECISION_COLUMNS = ("time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vdut)", "i(vsense)")
 DELAY_LEVEL = 0.05
 ENERGY_LEVELS = (0.05, 0.005)
 
@@ -79,7 +79,10 @@ def integral(time, value, start, stop):
 #----------------------------------------------------------------------
 
 def decision(wave, vdd, level):
-    """Delay, energy and the enable's energy of the third period of one run at the input level (V)."""
+    """Delay, energy and the enable's energy of the third period of one run at the input level (V).
+
+    The second period must hold the opposite input, so that the third decision undoes the second.
+    """
     time, clk = wave["time"], wave["v(clk)"]
     half = vdd / 2
     edges = crossings(time, clk, half)
@@ -87,14 +90,24 @@ def decision(wave, vdd, level):
     if len(rising) < 3:
         raise BenchError(f"the enable rises {len(rising)} times, where three periods are needed")
     enable, period = rising[2], rising[2] - rising[1]
-    falling = [moment for moment, sense in edges if sense < 0 and moment > enable]
-    if not falling:
-        raise BenchError("the enable does not fall after its third rise")
-    release = falling[0]
+    falling = [moment for moment, sense in edges if sense < 0]
+    releases = [next((moment for moment in falling if moment > rise), None) for rise in rising[1:3]]
+    if None in releases:
+        raise BenchError("the enable does not fall after its second or third rise")
+    release = releases[1]
 
-    # decision at the end of evaluation
+    # input of the second and third periods, at their enable edges
+    signs = [np.sign(np.interp(rise, time, wave["v(inp)"] - wave["v(inn)"])) for rise in rising[1:3]]
+    if signs[1] != np.sign(level):
+        raise BenchError(f"the third period's input has the sign {signs[1]:+.0f}, not that of {level * 1e3:g} mV")
+    if signs[0] == signs[1]:
+        raise BenchError(f"the second period has the same sign as the third at {level * 1e3:g} mV")
+
+    # decisions at the end of the second and third evaluations
     winner, loser = ("v(outp)", "v(outn)") if level > 0 else ("v(outn)", "v(outp)")
     final = {name: float(np.interp(release, time, wave[name])) for name in (winner, loser)}
+    before = {name: float(np.interp(releases[0], time, wave[name])) for name in (winner, loser)}
+    conditioned = before[loser] > half and before[winner] < half
     correct = final[winner] > half and final[loser] < half
 
     # last 50 % crossing of either output while enabled
@@ -108,7 +121,8 @@ def decision(wave, vdd, level):
     clock = integral(time, wave["i(vsense)"], start, start + period / 2)
     return {
         "correct": correct,
-        "delay": max(during) - enable if correct and during else None,
+        "conditioned": conditioned,
+        "delay": max(during) - enable if correct and conditioned and during else None,
         "energy": vdd * (supply + clock),
         "clock_energy": vdd * clock,
         "loser_peak": loser_peak,
@@ -140,6 +154,8 @@ def decision_report(folder, vdd):
         lines.append((f"loser_peak_{tag}_mv", result["loser_peak"] * 1e3))
         if result["delay"] is not None:
             lines.append((f"delay_{tag}_ps", result["delay"] * 1e12))
+        if not result["conditioned"]:
+            notes.append(f"wrong or unfinished decision in the second period, before {level * 1e3:g} mV")
         if not result["correct"]:
             notes.append(f"wrong or unfinished decision at {level * 1e3:g} mV")
 

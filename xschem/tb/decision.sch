@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {decision testbench of strongarm_sa: delay and energy per decision} -400 -300 0 0 0.4 0.4 {}
+T {decision testbench of strongarm_sa: delay and energy of a decision after the opposite one} -400 -300 0 0 0.4 0.4 {}
 C {../strongarm_sa.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -40 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} -80 0 0 0 {name=l2 lab=inp}
@@ -28,10 +28,10 @@ C {lab_pin.sym} -300 230 0 0 {name=l15 lab=0}
 C {vsource.sym} -200 200 0 0 {name=Vsense value=0 savecurrent=false}
 C {lab_pin.sym} -200 170 0 0 {name=l16 lab=clk_drive}
 C {lab_pin.sym} -200 230 0 0 {name=l17 lab=clk}
-C {vsource.sym} -100 200 0 0 {name=Vinp value="\{vcm + vid / 2\}" savecurrent=false}
+C {vsource.sym} -100 200 0 0 {name=Vinp value="pwl(0 \{vcm + vid / 2\} 4n \{vcm + vid / 2\} 4.05n \{vcm - vid / 2\} 8n \{vcm - vid / 2\} 8.05n \{vcm + vid / 2\})" savecurrent=false}
 C {lab_pin.sym} -100 170 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} -100 230 0 0 {name=l19 lab=0}
-C {vsource.sym} 0 200 0 0 {name=Vinn value="\{vcm - vid / 2\}" savecurrent=false}
+C {vsource.sym} 0 200 0 0 {name=Vinn value="pwl(0 \{vcm - vid / 2\} 4n \{vcm - vid / 2\} 4.05n \{vcm + vid / 2\} 8n \{vcm + vid / 2\} 8.05n \{vcm - vid / 2\})" savecurrent=false}
 C {lab_pin.sym} 0 170 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=0}
 C {capa.sym} 200 200 0 0 {name=Coutp value=20f m=1}
@@ -48,11 +48,12 @@ C {code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the input flips sign in each precharge, so the third decision follows the opposite one
 foreach level 0.05 -0.05 0.005 -0.005
   alterparam vid = $level
   reset
   tran 5p 13n 0 10p
-  wrdata decision_$level v(clk) v(outp) v(outn) i(vdut) i(vsense)
+  wrdata decision_$level v(clk) v(inp) v(inn) v(outp) v(outn) i(vdut) i(vsense)
 end
 .endc
 "}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {offset testbench of strongarm_sa: trip point of one mismatch sample} -400 -300 0 0 0.4 0.4 {}
+T {offset testbench of strongarm_sa: trip points of one mismatch sample after either decision} -400 -300 0 0 0.4 0.4 {}
 C {../strongarm_sa.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -40 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} -80 0 0 0 {name=l2 lab=inp}
@@ -28,10 +28,10 @@ C {lab_pin.sym} -300 230 0 0 {name=l15 lab=0}
 C {vsource.sym} -200 200 0 0 {name=Vsense value=0 savecurrent=false}
 C {lab_pin.sym} -200 170 0 0 {name=l16 lab=clk_drive}
 C {lab_pin.sym} -200 230 0 0 {name=l17 lab=clk}
-C {vsource.sym} -100 200 0 0 {name=Vinp value="\{vcm + vid / 2\}" savecurrent=false}
+C {vsource.sym} -100 200 0 0 {name=Vinp value="pwl(0 \{vcm + vpre / 2\} 7.3n \{vcm + vpre / 2\} 7.35n \{vcm + vid / 2\})" savecurrent=false}
 C {lab_pin.sym} -100 170 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} -100 230 0 0 {name=l19 lab=0}
-C {vsource.sym} 0 200 0 0 {name=Vinn value="\{vcm - vid / 2\}" savecurrent=false}
+C {vsource.sym} 0 200 0 0 {name=Vinn value="pwl(0 \{vcm - vpre / 2\} 7.3n \{vcm - vpre / 2\} 7.35n \{vcm - vid / 2\})" savecurrent=false}
 C {lab_pin.sym} 0 170 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=0}
 C {capa.sym} 200 200 0 0 {name=Coutp value=20f m=1}
@@ -43,93 +43,126 @@ C {lab_pin.sym} 300 230 0 0 {name=l25 lab=0}
 C {code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value="
 .param vdd=1.8
 .param vid=0
+.param vpre=0.2
 .param vcm=\{vdd - 0.025\}
 .control
 set num_threads=1
 
-* bracket from +-64 mV, doubled towards the trip point up to 1.6 V
-let low = -1.6
-let high = 1.6
-let level = 0.064
-let side = 0
-let state = 0
-let steps = 0
-while state = 0
-  alterparam vid = $&level
-  reset
-  tran 5p 2.3n 0 10p
-  meas tran vp find v(outp) at=2.25n
-  meas tran vn find v(outn) at=2.25n
-  let steps = steps + 1
-  if vp > vn
-    let high = level
-    if side > 0
-      let state = 1
-    end
-    let side = -1
-  else
-    let low = level
-    if side < 0
-      let state = 1
-    end
-    let side = 1
-  end
-  if state = 0
-    if abs(level) >= 1.6
-      let state = 2
-    end
-    if steps > 8
-      let state = 3
-    end
-  end
-  if state = 0
-    if steps = 1
-      let level = side * 0.064
-      if side > 0
-        let level = 0.128
-      end
-    else
-      let level = side * abs(level) * 2
-    end
-    if abs(level) > 1.6
-      let level = side * 1.6
-    end
-  end
-end
+* Each trial runs three periods: two at vpre, which condition the latch
+* and leave the last decision behind, then the decision at vid, read
+* at the end of the third evaluation. vpre is +200 mV for the first
+* search and -200 mV for the second, on the same mismatch sample.
+let first = 0
+let second = 0
+let beyond = 0
+let failed = 0
+let pass = 0
+foreach pre 0.2 -0.2
+  alterparam vpre = $pre
 
-* bisection to 0.1 mV
-if state = 1
+  * bracket from +-64 mV, doubled towards the trip point up to 1.6 V
+  let low = -1.6
+  let high = 1.6
+  let level = 0.064
+  let side = 0
+  let state = 0
   let steps = 0
-  while high - low > 0.0001
-    let level = (low + high) / 2
+  while state = 0
     alterparam vid = $&level
     reset
-    tran 5p 2.3n 0 10p
-    meas tran vp find v(outp) at=2.25n
-    meas tran vn find v(outn) at=2.25n
+    tran 5p 10.3n 0 10p
+    meas tran vp find v(outp) at=10.25n
+    meas tran vn find v(outn) at=10.25n
+    let steps = steps + 1
     if vp > vn
       let high = level
+      if side > 0
+        let state = 1
+      end
+      let side = -1
     else
       let low = level
+      if side < 0
+        let state = 1
+      end
+      let side = 1
     end
-    let steps = steps + 1
-    if steps > 20
-      let low = high
-      let state = 4
+    if state = 0
+      if abs(level) >= 1.6
+        let state = 2
+      end
+      if steps > 8
+        let state = 3
+      end
+    end
+    if state = 0
+      if steps = 1
+        let level = side * 0.064
+        if side > 0
+          let level = 0.128
+        end
+      else
+        let level = side * abs(level) * 2
+      end
+      if abs(level) > 1.6
+        let level = side * 1.6
+      end
     end
   end
+
+  * bisection to 0.1 mV
+  if state = 1
+    let steps = 0
+    while high - low > 0.0001
+      let level = (low + high) / 2
+      alterparam vid = $&level
+      reset
+      tran 5p 10.3n 0 10p
+      meas tran vp find v(outp) at=10.25n
+      meas tran vn find v(outn) at=10.25n
+      if vp > vn
+        let high = level
+      else
+        let low = level
+      end
+      let steps = steps + 1
+      if steps > 20
+        let low = high
+        let state = 4
+      end
+    end
+  end
+
+  let trip = (low + high) / 2
+  if state = 2
+    echo note: the trip point after $pre V lies beyond the widest bracket of 1.6 V
+    let trip = side * 1.6
+    if beyond = 0
+      let beyond = side * 1600
+    end
+  end
+  if state > 2
+    echo error: the offset search after $pre V did not end
+    let failed = 1
+  end
+  if pass = 0
+    let first = trip
+  else
+    let second = trip
+  end
+  let pass = pass + 1
 end
-if state = 1
-  let offset = (low + high) / 2 * 1000
+
+* A trip point beyond the widest bracket is printed as the offset, so
+* that the row fails even where the other search found one.
+if failed = 0
+  let offset = (first + second) / 2 * 1000
+  if beyond <> 0
+    let offset = beyond
+  end
+  let history = (first - second) / 2 * 1000
   echo offset_mv = $&offset
-end
-if state = 2
-  echo note: the trip point lies beyond the widest bracket of 1.6 V
-  let offset = side * 1600
-  echo offset_mv = $&offset
-end
-if state > 2
-  echo error: the offset search did not end
+  echo history_mv = $&history
 end
 .endc
 "}
