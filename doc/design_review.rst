@@ -1,7 +1,7 @@
 Design review findings of strongarm_sa
 ======================================
 
-Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, the revised plan was reviewed once more and gave the findings T1 to T5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, a review of the revised plan gave the findings T1 to T5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 1 First review
 --------------
