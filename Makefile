@@ -11,7 +11,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BENCHES   = decision offset
 
-.PHONY: all views schematic netlist benches gds lef install-views test signoff check clean
+.PHONY: all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch test signoff check clean
 
 all: views benches
 
@@ -65,6 +65,27 @@ build/gds/$(CELL).gds build/lef/$(CELL).lef: layout/$(CELL).tcl $(SIZES)
 install-views: build/xschem/$(CELL).sch build/lef/$(CELL).lef
 	cp build/xschem/$(CELL).sch build/xschem/$(CELL).sym xschem/
 	mkdir -p lef && cp build/lef/$(CELL).lef lef/
+
+#----------------------------------------------------------------------
+# Device data
+#----------------------------------------------------------------------
+
+SPEC = specs/strongarm.toml
+
+# gm/ID tables, one ngspice process a corner, corners in parallel
+tables:
+	$(PYTHON) -m zinlatch.tables $(SPEC) --out build/tables
+
+# the tables against ngspice off their grid, one corner after another
+tables-accuracy:
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  echo "corner $$corner"; \
+	  $(PYTHON) -m zinlatch.tables $(SPEC) --out build/tables --accuracy build/tables/$$corner.npz || exit 1; \
+	done
+
+# mismatch fit from the kit's tt_mm models, committed under data/
+mismatch:
+	$(PYTHON) -m zinlatch.mismatch --out data/mismatch_sky130.csv
 
 #----------------------------------------------------------------------
 # Tests and sign-off

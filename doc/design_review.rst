@@ -66,7 +66,7 @@ The findings of the first review are listed in the following table.
      - high
      - The CI budget was undercounted, and ngspice ran multithreaded by default.
      - Every ngspice run of the project sets one thread, and each issue measures its share of the budget.
-     - The control block of every bench sets ``num_threads=1``. CPU and wall time of ``.ci/run`` are recorded with each landing.
+     - The control block of every bench sets ``num_threads=1``, and the tool's own runs (device tables, mismatch pairs) start ngspice with a ``.spiceinit`` that sets it (``zinlatch/spice.py``). CPU and wall time of ``.ci/run`` are recorded with each landing.
 
 2 Second review
 ---------------

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 DECISION_COLUMNS = ("time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vdut)", "i(vsense)")
 DELAY_LEVEL = 0.05
 ENERGY_LEVELS = (0.05, 0.005)
@@ -26,26 +28,9 @@ class BenchError(Exception):
 
 def read_wrdata(path, columns):
     """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as arrays."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (FileNotFoundError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if not lines:
-        raise BenchError(f"{path}: empty")
-    names = lines[0].split()
+    names, rows = spice.read_wrdata(path, BenchError)
     if tuple(names) != tuple(columns):
         raise BenchError(f"{path}: columns {' '.join(names)}, not {' '.join(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != len(columns) or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}:{number}: {len(values)} values or one not finite, where {len(columns)} are expected")
-        rows.append(values)
     if len(rows) < 3:
         raise BenchError(f"{path}: {len(rows)} rows")
     data = np.array(rows).T

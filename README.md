@@ -11,6 +11,14 @@ Two commands cover the project. Both run from the repository root.
 | `make` | Writes every view from source: the schematic and symbol from `sizes/strongarm_sa.toml`, the LVS netlist, the testbench decks, the GDS and the LEF |
 | `make check` | Builds the views, runs the unit tests and then `signoff run signoff/strongarm.toml` |
 
+The device data that the sizing steps read is made by three more targets, outside CI.
+
+| Command | What it does |
+|---|---|
+| `make tables` | Sweeps single nfet_01v8 and pfet_01v8 devices at every corner of the limits file into gm/ID tables, `build/tables/CORNER.npz` |
+| `make tables-accuracy` | Compares each corner's table with ngspice at lengths and gate biases off its grid |
+| `make mismatch` | Runs the pair Monte Carlo on the kit's `tt_mm` models and writes the fit, `data/mismatch_sky130.csv` |
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
 
 ## 2 Tools
@@ -33,8 +41,10 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| `zinlatch/` | The Python package: sizes, schematic writer, bench post-processing |
+| `zinlatch/` | The Python package: spec file, device tables, mismatch fit, noise model, sizes, schematic writer, bench post-processing |
+| `specs/` | The spec file of the block, which names the locked limits file and holds the operating conditions |
 | `sizes/` | Device sizes of the block |
+| `data/` | Small generated tables, each with a header naming its generator |
 | `xschem/` | Schematic and symbol (written by `zinlatch.writer`), and the testbenches in `xschem/tb/` |
 | `layout/` | The Magic script that draws the cell |
 | `lef/` | The committed LEF view |
