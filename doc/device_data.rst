@@ -191,37 +191,37 @@ The table reproduces ngspice on its grid (within 1e-4 in ID and gm at four grid 
      - 0.2
      - 0.61
      - +21.3 %
-     - +34.4 %
+     - +25.5 %
      - +74.4 % (ff_cold)
-     - +104.4 % (ff_cold)
+     - +79.6 % (ff_cold)
    * - pfet_01v8
      - 0.2
      - 0.91
      - +13.3 %
-     - +8.8 %
+     - +7.5 %
      - +68.1 % (ff_cold)
-     - +52.5 % (ff_cold)
+     - +46.6 % (ff_cold)
    * - pfet_01v8
      - 0.2
      - 1.31
      - +3.4 %
-     - +2.0 %
+     - +1.7 %
      - +12.3 % (ff_cold)
-     - +9.2 % (ff_cold)
+     - +8.6 % (ff_cold)
    * - pfet_01v8
      - 0.4
      - 0.61
      - -1.5 %
-     - +4.7 %
+     - -1.7 %
      - -3.2 % (ff_cold)
-     - +24.6 % (ss_cold)
+     - -3.9 % (ff_cold)
    * - pfet_01v8
      - 0.4
      - 0.91
      - +2.5 %
-     - +4.2 %
+     - +2.7 %
      - +4.1 % (ff_cold)
-     - +13.0 % (ff_cold)
+     - +5.2 % (ff_cold)
    * - pfet_01v8
      - 0.4
      - 1.31
@@ -233,23 +233,23 @@ The table reproduces ngspice on its grid (within 1e-4 in ID and gm at four grid 
      - 0.7
      - 0.61
      - +0.2 %
-     - +2.4 %
+     - +1.3 %
      - +3.7 % (ff_cold)
-     - +22.1 % (ff_cold)
+     - +4.5 % (ff_cold)
    * - pfet_01v8
      - 0.7
      - 0.91
      - +2.5 %
-     - -0.5 %
+     - +3.1 %
      - +3.3 % (ff_hot)
-     - +4.8 % (ff_cold)
+     - +3.1 % (tt)
    * - pfet_01v8
      - 0.7
      - 1.31
      - -0.3 %
-     - -1.0 %
+     - -0.6 %
      - +1.1 % (ff_hot)
-     - -2.3 % (ss_cold)
+     - -1.2 % (ss_cold)
 
 The nfet at L = 0.4 um and VGS = 0.91 V reproduces ID within 1.4 % and gm within 0.6 % at tt, which ``tests/test_tables.py`` holds within 2 % on a small table that the test builds. The same point of the pfet (2.5 % in ID) and the nfet near threshold (11.7 %) are listed misses of that test. A pfet length between 0.18 and 0.25 um must be simulated, not looked up.
 

@@ -302,6 +302,20 @@ def test_branch_starts_at_the_peak_nearest_the_top(tmp_path, leakage_peak):
         table.lookup("nfet_01v8", "id", 0.2, 16.0, 0.9)
 
 
+def test_log_interpolation_keeps_to_the_positive_run(tmp_path):
+    """An exponential gm is read exactly between grid points, and a leakage-made negative value near
+    VGS = 0 is read linearly instead of failing."""
+    table = synthetic(tmp_path / "table.npz", [falling(20, 2), falling(20, 2)])
+    gm = np.exp(np.linspace(-20, 0, 100))
+    gm[:3] = [-2e-11, -1e-11, 1e-12]
+    table.data["nfet_01v8.gm"] = np.stack([gm, gm])[:, None, None, :]
+    vgs = table.vgs
+    between = (vgs[50] + vgs[51]) / 2
+    assert table.at("nfet_01v8", "gm", 0.2, between, 0.9) == pytest.approx(math.sqrt(gm[50] * gm[51]), rel=1e-9)
+    near_zero = (vgs[0] + vgs[1]) / 2
+    assert table.at("nfet_01v8", "gm", 0.2, near_zero, 0.9) == pytest.approx(-1.5e-11, rel=0.1)
+
+
 #----------------------------------------------------------------------
 # ngspice output and stored tables that must fail
 #----------------------------------------------------------------------

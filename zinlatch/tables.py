@@ -359,23 +359,21 @@ class Table:
         return 1.0 if quantity in INTENSIVE else width / self.width
 
     def _curves(self, device, quantity, vds, vsb):
-        """The quantity against VGS at each table length, bilinear in VDS and VSB, in log where the
-        four neighbouring grid slices are all positive."""
+        """The quantity against VGS at each table length, bilinear in VDS and VSB, taken in log at every
+        point where the four neighbouring grid values are positive."""
         self._inside("VDS", vds, self.vds)
         self._inside("VSB", vsb, self.vsb)
         values = self.data[self._key(device, quantity)]
         (i0, i1), a = self._neighbours(self.vsb, vsb)
         (j0, j1), b = self._neighbours(self.vds, vds)
         corners = values[:, [i0, i0, i1, i1], [j0, j1, j0, j1]]
-        logarithmic = quantity not in INTENSIVE and bool(np.all(corners > 0))
-        if logarithmic:
-            corners = np.log(corners)
         weights = np.array([(1 - a) * (1 - b), (1 - a) * b, a * (1 - b), a * b])
-        return np.einsum("k,lkv->lv", weights, corners), logarithmic
-
-    def _values(self, device, quantity, vds, vsb):
-        curves, logarithmic = self._curves(device, quantity, vds, vsb)
-        return np.exp(curves) if logarithmic else curves
+        linear = np.einsum("k,lkv->lv", weights, corners)
+        if quantity in INTENSIVE:
+            return linear
+        positive = np.all(corners > 0, axis=1)
+        logarithmic = np.exp(np.einsum("k,lkv->lv", weights, np.log(np.where(corners > 0, corners, 1.0))))
+        return np.where(positive, logarithmic, linear)
 
     @staticmethod
     def _neighbours(axis, value):
@@ -384,10 +382,26 @@ class Table:
         upper = min(max(int(np.searchsorted(axis, value)), 1), len(axis) - 1)
         return (upper - 1, upper), float((value - axis[upper - 1]) / (axis[upper] - axis[upper - 1]))
 
-    def _across_lengths(self, indices, values, length):
+    @staticmethod
+    def _monotone(x, y, at, logarithmic=True):
+        """Monotone cubic through (x, y), in log y over the run of positive values around the point.
+        Leakage can make a value near VGS = 0 negative, which only the linear form can take."""
+        y = np.asarray(y, float)
+        k = min(max(int(np.searchsorted(x, at)), 1), len(x) - 1)
+        if logarithmic and y[k - 1] > 0 and y[k] > 0:
+            low, high = k - 1, k
+            while low > 0 and y[low - 1] > 0:
+                low -= 1
+            while high < len(y) - 1 and y[high + 1] > 0:
+                high += 1
+            return float(np.exp(PchipInterpolator(x[low:high + 1], np.log(y[low:high + 1]))(at)))
+        return float(PchipInterpolator(x, y)(at))
+
+    def _across_lengths(self, indices, values, length, logarithmic=True):
         """Monotone cubic in log L through the values at these table lengths, linear where there are two."""
-        self._inside("L", length, self.lengths[list(indices)])
-        return float(PchipInterpolator(np.log(self.lengths[list(indices)]), values)(math.log(length)))
+        indices = list(indices)
+        self._inside("L", length, self.lengths[indices])
+        return self._monotone(np.log(self.lengths[indices]), values, math.log(length), logarithmic)
 
     #------------------------------------------------------------------
     # by VGS
@@ -397,12 +411,10 @@ class Table:
         """The quantity at terminal biases (magnitudes for the pfet)."""
         self._inside("VGS", vgs, self.vgs)
         self._inside("L", length, self.lengths)
-        curves, logarithmic = self._curves(device, quantity, vds, vsb)
-        indices = range(len(self.lengths))
-        value = self._across_lengths(indices, [PchipInterpolator(self.vgs, curve)(vgs) for curve in curves], length)
-        if logarithmic:
-            value = math.exp(value)
-        return value * self._scale(quantity, width)
+        curves = self._curves(device, quantity, vds, vsb)
+        logarithmic = quantity not in INTENSIVE
+        per_length = [self._monotone(self.vgs, curve, vgs, logarithmic) for curve in curves]
+        return self._across_lengths(range(len(self.lengths)), per_length, length, logarithmic) * self._scale(quantity, width)
 
     #------------------------------------------------------------------
     # by gm/ID
@@ -410,8 +422,8 @@ class Table:
 
     def _branch(self, device, vds, vsb, index):
         """VGS and gm/ID above the weak-inversion peak at one table length, where gm/ID falls."""
-        current = self._values(device, "id", vds, vsb)[index]
-        gm = self._values(device, "gm", vds, vsb)[index]
+        current = self._curves(device, "id", vds, vsb)[index]
+        gm = self._curves(device, "gm", vds, vsb)[index]
         if np.any(current <= 0):
             raise TablesError(f"{self.path.name}: {device} at L={self.lengths[index]:g} carries no current "
                               f"somewhere at VDS={vds:g}, VSB={vsb:g}, so gm/ID is not defined there")
@@ -471,17 +483,15 @@ class Table:
     def vgs_for(self, device, length, gm_id, vds, vsb=0.0):
         """The VGS at which the device runs at this gm/ID."""
         indices, values = self._vgs_at_lengths(device, length, gm_id, vds, vsb)
-        return self._across_lengths(indices, values, length)
+        return self._across_lengths(indices, values, length, logarithmic=False)
 
     def lookup(self, device, quantity, length, gm_id, vds, vsb=0.0, width=None):
         """The quantity of a device run at this gm/ID, interpolated across lengths at fixed gm/ID."""
         indices, values = self._vgs_at_lengths(device, length, gm_id, vds, vsb)
-        curves, logarithmic = self._curves(device, quantity, vds, vsb)
-        value = self._across_lengths(indices, [PchipInterpolator(self.vgs, curves[index])(vgs)
-                                               for index, vgs in zip(indices, values)], length)
-        if logarithmic:
-            value = math.exp(value)
-        return value * self._scale(quantity, width)
+        curves = self._curves(device, quantity, vds, vsb)
+        logarithmic = quantity not in INTENSIVE
+        per_length = [self._monotone(self.vgs, curves[index], vgs, logarithmic) for index, vgs in zip(indices, values)]
+        return self._across_lengths(indices, per_length, length, logarithmic) * self._scale(quantity, width)
 
 
 #----------------------------------------------------------------------
