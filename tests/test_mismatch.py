@@ -531,6 +531,8 @@ def test_committed_file_holds_both_fits():
 # The kit's nfet_01v8 draws 3.356 mV um of threshold mismatch a device
 # (sw_mm_vth0_sky130_fd_pr__nfet_01v8) and scales it by the size factor of
 # its delvto, 4.15 at W = 0.42 um, L = 0.15 um and 1.35 at 1 um x 1 um.
+# That expression is read here only to hold the runs against it, and the
+# fit never uses it.
 def test_committed_nfet_points_follow_the_kit_size_factor():
     for row in committed_points():
         if row["device"] != NFET:
