@@ -120,7 +120,7 @@ The findings of the review of the revised plan are listed in the following table
      - high
      - A sizer that minimises energy would shrink the ``lp``/``ln`` precharge to 0.42 um, where a previous decision moves the next trip point by 7 to 56 mV at ss, and no gated figure saw it, because the decision bench held one input for all three periods.
      - The decision bench flips the input in each precharge, so the measured third decision follows one of the opposite sign, and its post-processing refuses a run whose second period has the same sign as the third. The offset bench prints ``history_mv``, which the goal ``history`` holds within 1 mV at the five corners with nominal devices. The sizer's constraint on history is not built yet.
-     - ``tests/test_decision.py`` (a second period of the same sign fails, a wrong second decision prints no delay). ``tests/test_offset_search.py``: a behavioural amplifier with a set memory gives ``history_mv`` within 0.1 mV of it in both signs and on either side of 1 mV; the first cut without ``p``/``q`` precharge and with a 0.42 um ``lp``/``ln`` precharge (``tests/cases/strongarm_sa_weak_reset.spice``) gives 6.5 mV at ss_cold on the schematic and fails the goal, while the first cut gives -0.03 mV. On the extracted first cut, ``signoff run`` gives at most 0.03 mV at the five corners (first-cut sizing note, section 6). The sizer's part is ``zinlatch:sizer``.
+     - ``tests/test_decision.py`` (a second period of the same sign fails, a wrong second decision prints no delay). ``tests/test_offset_search.py``: a behavioural amplifier with a set memory gives ``history_mv`` within 0.1 mV of it in both signs and on either side of 1 mV; the first cut without ``p``/``q`` precharge and with a 0.42 um ``lp``/``ln`` precharge (``tests/cases/strongarm_sa_weak_reset.spice``) gives 6.2 mV at ss_cold on the schematic and fails the goal, while the first cut gives -0.03 mV. On the extracted first cut, ``signoff run`` gives at most 0.03 mV at the five corners (first-cut sizing note, section 6). The sizer's part is ``zinlatch:sizer``.
    * - T2
      - high
      - The study's front flattens at a sigma of 10 to 12 mV, so the offset row misses on its own, and a sizer that meets offset and then minimises energy has no feasible point.

@@ -288,7 +288,7 @@ A decision can leave its mark on the next one, through ``p`` and ``q`` where the
      - 0.00
      - -0.03 to 0.03
 
-The spread is within the bisection's resolution of 0.06 mV. The bench does see a real memory. With the ``p``/``q`` switches removed and the ``lp``/``ln`` precharge narrowed to 0.42 um (``tests/cases/strongarm_sa_weak_reset.spice``, schematic, nominal devices), the first cut gives 6.53 mV at ss_cold in ``tests/test_offset_search.py``, which holds that case to a miss of the goal. The same deck, run through the tests' deck runner outside CI, gives 0.84 mV at tt, 4.41 mV at ss_hot and -2.97 mV at ff_hot, so a check at tt alone would pass it.
+The spread is within the bisection's resolution of 0.06 mV. The bench does see a real memory. With the ``p``/``q`` switches removed and the ``lp``/``ln`` precharge narrowed to 0.42 um (``tests/cases/strongarm_sa_weak_reset.spice``, schematic, nominal devices), the first cut gives 6.22 mV at ss_cold in ``tests/test_offset_search.py``, which holds that case to a miss of the goal. The same deck, run through the tests' deck runner outside CI, gives 0.84 mV at tt, 4.09 mV at ss_hot and -2.97 mV at ff_hot, so a check at tt alone would pass it. These figures come from the deck runner with the startup file of signoff's runs (``ngbehavior=hsa`` and one thread). Without it the runner gave 6.53 mV at ss_cold and 4.41 mV at ss_hot.
 
 Note that ``history_mv`` reads the memory of the last decision only where the two conditioning inputs give opposite decisions, that is, where the trip point lies within 200 mV of zero. Such a sample fails the offset row anyway.
 

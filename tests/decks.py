@@ -4,10 +4,11 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from zinlatch import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -37,10 +38,9 @@ def kit_lines(process="tt", temp=27):
 
 
 def run(folder, title, lines, body):
-    """Run one deck in its own folder and return what ngspice printed. A failed run fails the test."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.sp").write_text("\n".join([f"* {title}", *lines, body, ".end"]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"HOME": str(folder)}, timeout=600)
-    assert done.returncode == 0, done.stdout[-2000:]
-    return done.stdout
+    """Run one deck in its own folder, with the startup file of the tool's runs, and return what
+    ngspice printed. A failed run fails the test."""
+    try:
+        return spice.run(folder, "\n".join([f"* {title}", *lines, body, ".end"]) + "\n")
+    except spice.SpiceError as error:
+        pytest.fail(str(error)[-2000:])
