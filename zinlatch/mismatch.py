@@ -15,7 +15,7 @@ import numpy as np
 from scipy import stats
 
 from . import spice
-from .tables import DEVICES, GEOMETRY, TablesError, read_columns
+from .tables import DEVICES, GEOMETRY
 
 PAIRS              = 200
 DRAIN_V            = 0.1       # |VDS| of the threshold and beta readings
@@ -98,10 +98,7 @@ def deck(device, width, length, seed, library, pairs=PAIRS):
 def extract(path, device, width, length, seed, pairs=PAIRS):
     """Threshold at constant current and relative beta of every device, as pair differences."""
     _, sign = DEVICES[device]
-    try:
-        header, data = read_columns(path)
-    except TablesError as error:
-        raise MismatchError(str(error)) from None
+    header, data = spice.read_wrdata(path, MismatchError)
     expected = ["v-sweep", "v(g)", *(f"i(vm{index})" for index in range(2 * pairs))]
     if header != expected:
         raise MismatchError(f"{path}: columns are not the gate and {2 * pairs} drain currents")
