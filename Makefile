@@ -11,9 +11,9 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BENCHES   = decision offset
 
-.PHONY: all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch test signoff check clean
+.PHONY: all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral size feasibility front test signoff check clean
 
-all: views benches
+all: views benches sized
 
 views: netlist gds lef
 
@@ -67,7 +67,7 @@ install-views: build/xschem/$(CELL).sch build/lef/$(CELL).lef
 	mkdir -p lef && cp build/lef/$(CELL).lef lef/
 
 #----------------------------------------------------------------------
-# Device data
+# Device and wiring data
 #----------------------------------------------------------------------
 
 SPEC = specs/strongarm.toml
@@ -86,6 +86,62 @@ tables-accuracy:
 # mismatch fit from the kit's tt_mm models, committed under data/
 mismatch:
 	$(PYTHON) -m zinlatch.mismatch --out data/mismatch_sky130.csv
+
+# wiring capacitance per net from the last sign-off extraction, committed under data/
+EXTRACTED ?= build/signoff/strongarm/spec/offset/tt_sample_1/cells.spice
+
+wiring:
+	$(PYTHON) -m zinlatch.wiring $(EXTRACTED) --out data/wiring_$(CELL).csv
+
+# device figures of the sizer's hand equations, from the tables
+devices:
+	$(PYTHON) -m zinlatch.devices $(SPEC) --tables build/tables --out data/devices_$(CELL).csv
+
+# simulated factors, delay and energy on the sizer's grid, and the
+# decomposition of the first cut
+referral:
+	$(PYTHON) -m zinlatch.referral $(SPEC) --grid specs/strongarm_grid.toml \
+	  --out data/referral_$(CELL).csv --work build/referral/grid
+	$(PYTHON) -m zinlatch.referral $(SPEC) --decompose sizes/$(CELL).toml \
+	  --out data/decomposition_$(CELL).csv --work build/referral/first_cut
+
+#----------------------------------------------------------------------
+# Sizer
+#----------------------------------------------------------------------
+
+SIZER_INPUTS = specs/strongarm_sizer.toml specs/strongarm_grid.toml sizes/$(CELL).base.toml \
+  data/devices_$(CELL).csv data/mismatch_sky130.csv data/referral_$(CELL).csv data/wiring_$(CELL).csv \
+  zinlatch/sizer.py zinlatch/referral.py zinlatch/runs.py zinlatch/devices.py zinlatch/mismatch.py
+
+sized: build/sizes/$(CELL).sized.toml
+
+# rebuilt in CI from the committed tables and compared with sizes/
+build/sizes/$(CELL).sized.toml: $(SIZER_INPUTS) build/benches/offset.spice build/benches/decision.spice
+	$(PYTHON) -m zinlatch.sizer specs/strongarm_sizer.toml --pq kept --best --out $@ --work build/sizer
+
+size: build/sizes/$(CELL).sized.toml
+	cp $< sizes/$(CELL).sized.toml
+
+# schematic runs of SIZES with the wiring table: 40 samples on signoff's
+# seeds and 40 on seeds 101 to 140 at every corner
+feasibility: benches
+	$(PYTHON) -m zinlatch.feasibility $(SIZES) --out build/feasibility/$(notdir $(basename $(SIZES))).json \
+	  --work build/feasibility/$(notdir $(basename $(SIZES))) --rst doc/feasibility/$(notdir $(basename $(SIZES))).rst
+
+# the sizer's front: its point at each sigma goal, with the same rounds
+# of simulation as make size, run at tt with both seed sets and at the
+# delay and energy corners without samples
+FRONT_SIGMAS = 9.2 9.5 10 10.5 11 12 13 14 15
+
+front: benches
+	mkdir -p build/front
+	for sigma in $(FRONT_SIGMAS); do \
+	  if $(PYTHON) -m zinlatch.sizer specs/strongarm_sizer.toml --pq kept --sigma $$sigma \
+	      --out build/front/sigma_$$sigma.toml --work build/front/sizer_$$sigma; then \
+	    $(PYTHON) -m zinlatch.feasibility build/front/sigma_$$sigma.toml --corners tt ss_cold ss_hot ff_hot \
+	      --sample-corners tt --out build/front/sigma_$$sigma.json --work build/front/sigma_$$sigma || exit 1; \
+	  else echo "front: no point at a sigma goal of $$sigma mV"; fi; \
+	done
 
 #----------------------------------------------------------------------
 # Tests and sign-off

@@ -105,7 +105,7 @@ The cases of the second review are listed below. A case that holds for a part no
 3 Review of the revised plan
 ----------------------------
 
-The findings of the review of the revised plan are listed in the following table. T1 and T3 concern the two benches, which now decide in steady state. T2, T4 and T5 concern the sizer, which is not built yet.
+The findings of the review of the revised plan are listed in the following table. T1 and T3 concern the two benches, which decide in steady state, and the sizer's history rule and start level. T2, T4 and T5 concern the sizer.
 
 .. list-table::
    :header-rows: 1
@@ -119,25 +119,25 @@ The findings of the review of the revised plan are listed in the following table
    * - T1
      - high
      - A sizer that minimises energy would shrink the ``lp``/``ln`` precharge to 0.42 um, where a previous decision moves the next trip point by 7 to 56 mV at ss, and no gated figure saw it, because the decision bench held one input for all three periods.
-     - The decision bench flips the input in each precharge, so the measured third decision follows one of the opposite sign, and its post-processing refuses a run whose second period has the same sign as the third. The offset bench prints ``history_mv``, which the goal ``history`` holds within 1 mV at the five corners with nominal devices. The sizer's constraint on history is not built yet.
-     - ``tests/test_decision.py`` (a second period of the same sign fails, a wrong second decision prints no delay). ``tests/test_offset_search.py``: a behavioural amplifier with a set memory gives ``history_mv`` within 0.1 mV of it in both signs and on either side of 1 mV; the first cut without ``p``/``q`` precharge and with a 0.42 um ``lp``/``ln`` precharge (``tests/cases/strongarm_sa_weak_reset.spice``) gives 6.2 mV at ss_cold on the schematic and fails the goal, while the first cut gives -0.03 mV. On the extracted first cut, ``signoff run`` gives at most 0.03 mV at the five corners (first-cut sizing note, section 6). The sizer's part is ``zinlatch:sizer``.
+     - The decision bench flips the input in each precharge, so the measured third decision follows one of the opposite sign, and its post-processing refuses a run whose second period has the same sign as the third. The offset bench prints ``history_mv``, which the goal ``history`` holds within 1 mV at the five corners with nominal devices. The sizer takes its history rule from a simulated sweep of the ``lp``/``ln`` precharge: without the ``p``/``q`` switches no swept width holds 0.5 mV at both ss corners (0.42 um gives -8.3 and +9.1 mV), so the sizer refuses that topology and names the history row. At the final point it simulates the history at both ss corners.
+     - ``tests/test_decision.py`` (a second period of the same sign fails, a wrong second decision prints no delay). ``tests/test_offset_search.py``: a behavioural amplifier with a set memory gives ``history_mv`` within 0.1 mV of it in both signs and on either side of 1 mV, and the first cut without ``p``/``q`` precharge and with a 0.42 um ``lp``/``ln`` precharge (``tests/cases/strongarm_sa_weak_reset.spice``) gives 6.2 mV at ss_cold on the schematic. ``tests/test_sizer.py``: the same sizes (``tests/cases/strongarm_sa_weak_reset.toml``) are refused by the sizer on the history row, and the first cut with its switches meets the rule. The sweep is in section 3 of the feasibility page.
    * - T2
      - high
      - The study's front flattens at a sigma of 10 to 12 mV, so the offset row misses on its own, and a sizer that meets offset and then minimises energy has no feasible point.
-     - The sizer's offset target is 7.5 mV, and it reads SLSQP's exit status and fails, naming the row, where no point meets it.
-     - Not built yet: ``zinlatch:sizer``.
+     - The sizer's offset target is 7.5 mV. It reads SLSQP's exit status and fails, naming the offset row and the best sigma that the other goals allow, where no point meets it. With the target out of reach (best 9.13 mV), ``make size`` writes the least-energy point within 2 % of the best sigma and records the miss in the sizes file.
+     - ``tests/test_sizer.py``: a goal of 2 mV fails and names the offset row and its best sigma. ``make size`` on the committed inputs (feasibility page, section 4).
    * - T3
      - medium
      - Without ``p``/``q`` switches, ``p`` and ``q`` start each evaluation about 0.3 V from their DC operating point, so a bench that decides from the DC solution measures another circuit.
-     - Both benches decide in the third period. Each trial of the offset search runs two conditioning periods at +200 mV or at -200 mV and then decides at the trial input; ``offset_mv`` is the mean of the two trip points and ``history_mv`` half their difference. The hand model's start level of ``p`` and ``q`` belongs to the sizer.
-     - ``xschem/tb/offset.sch`` and ``xschem/tb/decision.sch``, with ``tests/test_offset_search.py`` (trip points from 12 mV to 1.599 V, a trip point beyond the widest bracket after only one of the two conditionings). On the extracted first cut, which keeps its ``p``/``q`` switches, the conditioned offset bench gives a sigma 2.2 to 2.6 % below the bench that decided from the DC solution, on the same samples (first-cut sizing note, section 3). The hand model is ``zinlatch:sizer``.
+     - Both benches decide in the third period. Each trial of the offset search runs two conditioning periods at +200 mV or at -200 mV and then decides at the trial input; ``offset_mv`` is the mean of the two trip points and ``history_mv`` half their difference. The sizer takes the start level of ``p`` and ``q`` from a periodic simulation at every grid point (``pq_start_v``, 1.10 to 1.13 V at tt without the switches, against a supply of 1.8 V), never from the DC solution.
+     - ``xschem/tb/offset.sch`` and ``xschem/tb/decision.sch``, with ``tests/test_offset_search.py`` (trip points from 12 mV to 1.599 V, a trip point beyond the widest bracket after only one of the two conditionings). On the extracted first cut the conditioned offset bench gives a sigma 2.2 to 2.6 % below the bench that decided from the DC solution, on the same samples (first-cut sizing note, section 3). History and offset of attempt 1, with and without the ``p``/``q`` switches, at the five corners from conditioned runs: feasibility page, sections 4 and 6.
    * - T4
      - medium
      - The common-centroid input pair needs at least two fingers a device, which the study's best point did not have.
-     - The input pair has at least two fingers a device, as a bound of the sizer.
-     - Not built yet: ``zinlatch:sizer``.
+     - The input pair has at least two fingers a device, as a fixed setting of the sizer, and more where a finger would pass 4 um. The sizer refuses a sizes file with one finger in the input pair.
+     - ``tests/test_sizer.py``: the sizer writes two fingers at 0.84 and at 8 um, four at 8.2 um, the committed point has two, and a one-finger input pair is refused.
    * - T5
      - medium
      - Referral factors cached once go stale when the tail or latch moves, and factors simulated inside SLSQP give useless gradients.
-     - Factors are simulated on a grid, committed and interpolated, and simulated again at the final point.
-     - Not built yet: ``zinlatch:sizer``.
+     - Factors are simulated on a grid over the tail, NMOS latch and input widths, with the ``lp``/``ln`` precharge and the inverter PMOS swept alone, committed under ``data/`` and interpolated. They are simulated again at the final point, and a difference over 10 % fails the sizer. The first grid, over the tail and latch only, missed by 14 to 17 % at the sizer's points, which is why the input width and the two sweeps were added.
+     - ``tests/test_sizer.py``: the interpolated NMOS latch factor against a fresh simulation at tail 1.2 um, latch 2.5 um and input 4 um, none of them grid values, within 10 %, and a lookup just outside the grid on each axis fails. The sizer's own check at its final point (feasibility page, section 4).

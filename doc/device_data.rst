@@ -409,12 +409,55 @@ The other checks of the table are listed in the following table, each a test of 
 3.1 Method
 ~~~~~~~~~~
 
-``make mismatch`` runs 200 pairs of each device at each of nine W x L points with the kit's ``tt_mm`` section, one ngspice process a point with its own fixed ``.option seed``, and writes ``data/mismatch_sky130.csv``. Each device's threshold is read at a constant current of 100 nA x W/L at a drain bias of 0.1 V, from a gate sweep in 1 mV steps. Its beta is read as its current at 0.6 V above its own threshold, so that a pure threshold shift leaves no beta difference. The pair differences give sigma(delta VT) and sigma(delta beta)/beta, which are fitted to A_VT / sqrt(WL) and A_beta / sqrt(WL) by least squares on relative error. A point whose residual is worse than 15 % is printed as such by the run.
+``make mismatch`` runs 200 pairs of each device at each of 16 W x L points with the kit's ``tt_mm`` section and writes ``data/mismatch_sky130.csv``. The points are every combination of W = 0.42, 0.75, 1.5 and 4 um with L = 0.15, 0.25, 0.5 and 1 um, so the corners of the range are fit points. Each device of a pair is a single finger. Every point is one ngspice process with one thread and its own fixed ``.option seed``, counted up from 1000 for the nfet and from 1100 for the pfet. Each device's threshold is read at a constant current of 100 nA x W/L at a drain bias of 0.1 V, from a gate sweep in 1 mV steps. Its beta is read as its current at 0.6 V above its own threshold, so that a pure threshold shift leaves no beta difference. The pair differences give sigma(delta VT) and sigma(delta beta)/beta.
 
-3.2 Fit
-~~~~~~~
+3.2 Model
+~~~~~~~~~
 
-The points and the fit are listed in the following table (``make mismatch``, on the source of the commit that added this page, which wrote the committed file).
+sigma(delta VT) of a pair of single fingers of W x L is fitted to
+
+.. code-block:: text
+
+   sigma(delta VT) = A / sqrt(WL) x (1 + B/W) x (1 + C/L) x (1 + D/(WL))
+
+by least squares on relative error (Levenberg-Marquardt, started from the one-coefficient fit). B, C and D are the width, length and area terms. The fit and the data file are refused unless sigma is positive and its slopes in W and in L are negative at every node of a 65 x 65 grid over the fitted range, because the sizer's optimiser takes gradients of it. sigma(delta beta)/beta is fitted to A_beta / sqrt(WL) alone. A sum of variance terms in 1/(WL), 1/(W^2 L) and 1/(W L^2) was fitted to the same points and left the nfet 36 % off at 0.42 x 0.15 um, so the product form is used.
+
+The coefficients are listed in the following table (``make mismatch`` on the working tree of 2026-12-24, each device from 3,200 pairs at 16 points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - A (mV um)
+     - B (um)
+     - C (um)
+     - D (um^2)
+     - Residual, standard deviation (n - 4)
+     - Worst point
+     - A_beta (% um)
+   * - nfet_01v8
+     - 4.7359
+     - +0.22855
+     - +0.06515
+     - +0.05269
+     - 3.6 %
+     - +8.5 % at 1.5 x 1 um
+     - 0.141
+   * - pfet_01v8
+     - 8.1550
+     - +0.02924
+     - -0.00687
+     - -0.00933
+     - 3.2 %
+     - +4.7 % at 4 x 0.15 um
+     - 0.056
+
+The nfet's terms raise sigma above A / sqrt(WL) by a factor of 1.14 at 4 x 1 um and 4.07 at 0.42 x 0.15 um. The pfet's terms lower its narrow and short corner by 13 % and move the rest of the range by less than 4 %.
+
+3.3 Fit points
+~~~~~~~~~~~~~~
+
+The points, the fit and the residuals (measured over fit, less one) are listed in the following table, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -431,171 +474,292 @@ The points and the fit are listed in the following table (``make mismatch``, on 
      - 0.42
      - 0.15
      - 77.66
-     - 29.74
-     - +161.1 %
+     - 76.74
+     - +1.2 %
      - 3.430
      - -0.999
    * - nfet_01v8
      - 0.42
-     - 0.3
-     - 35.30
-     - 21.03
-     - +67.9 %
-     - 0.775
+     - 0.25
+     - 42.65
+     - 42.73
+     - -0.2 %
+     - 1.135
      - -0.998
    * - nfet_01v8
      - 0.42
+     - 0.5
+     - 22.48
+     - 22.56
+     - -0.4 %
+     - 0.267
+     - -0.997
+   * - nfet_01v8
+     - 0.42
      - 1
-     - 13.39
-     - 11.52
-     - +16.3 %
-     - 0.176
+     - 13.07
+     - 13.53
+     - -3.4 %
+     - 0.174
      - -0.999
    * - nfet_01v8
-     - 1
+     - 0.75
      - 0.15
-     - 28.19
-     - 19.27
-     - +46.2 %
-     - 0.683
+     - 37.75
+     - 38.80
+     - -2.7 %
+     - 1.085
+     - -0.999
+   * - nfet_01v8
+     - 0.75
+     - 0.25
+     - 22.97
+     - 23.04
+     - -0.3 %
+     - 0.533
+     - -0.999
+   * - nfet_01v8
+     - 0.75
+     - 0.5
+     - 13.15
+     - 13.01
+     - +1.1 %
+     - 0.198
+     - -0.999
+   * - nfet_01v8
+     - 0.75
+     - 1
+     - 8.41
+     - 8.13
+     - +3.4 %
+     - 0.184
      - -1.000
    * - nfet_01v8
-     - 1
-     - 0.3
-     - 14.43
-     - 13.63
-     - +5.8 %
-     - 0.299
+     - 1.5
+     - 0.15
+     - 21.21
+     - 20.37
+     - +4.2 %
+     - 0.521
      - -1.000
    * - nfet_01v8
+     - 1.5
+     - 0.25
+     - 12.83
+     - 12.81
+     - +0.1 %
+     - 0.254
+     - -1.000
+   * - nfet_01v8
+     - 1.5
+     - 0.5
+     - 7.47
+     - 7.62
+     - -2.1 %
+     - 0.139
+     - -1.000
+   * - nfet_01v8
+     - 1.5
      - 1
-     - 1
-     - 6.38
-     - 7.46
-     - -14.5 %
-     - 0.147
+     - 5.33
+     - 4.91
+     - +8.5 %
+     - 0.128
      - -1.000
    * - nfet_01v8
      - 4
      - 0.15
-     - 9.94
-     - 9.64
-     - +3.1 %
-     - 0.200
+     - 9.99
+     - 10.08
+     - -1.0 %
+     - 0.203
      - -1.000
    * - nfet_01v8
      - 4
-     - 0.3
-     - 5.81
-     - 6.81
-     - -14.7 %
-     - 0.102
+     - 0.25
+     - 6.58
+     - 6.64
+     - -1.0 %
+     - 0.105
+     - -0.999
+   * - nfet_01v8
+     - 4
+     - 0.5
+     - 4.11
+     - 4.11
+     - +0.0 %
+     - 0.093
      - -1.000
    * - nfet_01v8
      - 4
      - 1
-     - 2.74
-     - 3.73
-     - -26.6 %
-     - 0.069
+     - 2.58
+     - 2.70
+     - -4.7 %
+     - 0.065
      - -1.000
    * - pfet_01v8
      - 0.42
      - 0.15
      - 28.26
-     - 31.34
-     - -9.8 %
+     - 28.25
+     - +0.0 %
      - 0.365
      - +0.949
    * - pfet_01v8
      - 0.42
-     - 0.3
-     - 23.21
-     - 22.16
-     - +4.8 %
-     - 0.130
-     - -0.939
+     - 0.25
+     - 24.97
+     - 23.85
+     - +4.7 %
+     - 0.075
+     - -0.348
+   * - pfet_01v8
+     - 0.42
+     - 0.5
+     - 17.47
+     - 17.94
+     - -2.6 %
+     - 0.136
+     - -0.995
    * - pfet_01v8
      - 0.42
      - 1
-     - 12.51
-     - 12.14
-     - +3.1 %
-     - 0.163
+     - 13.43
+     - 13.07
+     - +2.8 %
+     - 0.176
      - -1.000
    * - pfet_01v8
-     - 1
+     - 0.75
      - 0.15
-     - 20.82
-     - 20.31
-     - +2.5 %
-     - 0.402
-     - +0.993
-   * - pfet_01v8
-     - 1
-     - 0.3
-     - 14.31
-     - 14.36
-     - -0.4 %
-     - 0.147
-     - -0.998
-   * - pfet_01v8
-     - 1
-     - 1
-     - 7.90
-     - 7.87
-     - +0.5 %
-     - 0.139
-     - -1.000
-   * - pfet_01v8
-     - 4
-     - 0.15
-     - 9.86
-     - 10.15
-     - -2.9 %
-     - 0.079
+     - 21.80
+     - 22.11
+     - -1.4 %
+     - 0.439
      - +0.990
    * - pfet_01v8
+     - 0.75
+     - 0.25
+     - 17.68
+     - 18.08
+     - -2.2 %
+     - 0.158
+     - -0.993
+   * - pfet_01v8
+     - 0.75
+     - 0.5
+     - 13.21
+     - 13.31
+     - -0.7 %
+     - 0.166
+     - -0.999
+   * - pfet_01v8
+     - 0.75
+     - 1
+     - 9.47
+     - 9.60
+     - -1.3 %
+     - 0.144
+     - -1.000
+   * - pfet_01v8
+     - 1.5
+     - 0.15
+     - 15.81
+     - 16.03
+     - -1.4 %
+     - 0.220
+     - +0.991
+   * - pfet_01v8
+     - 1.5
+     - 0.25
+     - 12.48
+     - 12.88
+     - -3.1 %
+     - 0.094
+     - -0.995
+   * - pfet_01v8
+     - 1.5
+     - 0.5
+     - 9.65
+     - 9.35
+     - +3.2 %
+     - 0.156
+     - -1.000
+   * - pfet_01v8
+     - 1.5
+     - 1
+     - 6.48
+     - 6.70
+     - -3.3 %
+     - 0.121
+     - -1.000
+   * - pfet_01v8
      - 4
-     - 0.3
-     - 7.39
-     - 7.18
-     - +2.9 %
-     - 0.112
+     - 0.15
+     - 10.43
+     - 9.96
+     - +4.7 %
+     - 0.084
+     - +0.991
+   * - pfet_01v8
+     - 4
+     - 0.25
+     - 7.81
+     - 7.91
+     - -1.3 %
+     - 0.085
+     - -0.999
+   * - pfet_01v8
+     - 4
+     - 0.5
+     - 5.69
+     - 5.70
+     - -0.2 %
+     - 0.105
      - -1.000
    * - pfet_01v8
      - 4
      - 1
-     - 4.04
-     - 3.93
-     - +2.8 %
-     - 0.090
+     - 4.25
+     - 4.07
+     - +4.5 %
+     - 0.095
      - -1.000
 
-The coefficients are listed in the following table, each from 1,800 pairs.
+No point lies more than 10 % from the fit, so the run prints none and the fit has no miss to list. A count of 200 pairs has a standard error of 5.0 % in sigma (1 / sqrt(2 x 199)), so 10 % is two standard errors of a point's own count. The residual spreads of 3.6 % and 3.2 % lie below that error, which means that the four terms follow part of the counts' scatter.
+
+``tests/test_mismatch.py`` also holds the nfet points within 10 % of the kit's own size expression, which the fit does not use. The count at 1.5 x 1 um reads 11.4 % above that expression and is kept there as a listed miss.
+
+The kit draws a threshold only, and the beta spread that the runs find follows from that draw through the model. Its correlation with delta VT is 0.95 to 1.00 in magnitude at 31 of the 32 points (0.35 for the pfet at 0.42 x 0.25 um). A_beta is therefore no independent term, and adding it to the threshold term would count the same draw twice.
+
+3.4 Fingers
+~~~~~~~~~~~
+
+Extraction writes every finger of a device as its own device with its own draw, so a pair of devices of nf fingers of total width W has ``Fit.device_pair_sigma_mv(W, L, nf)`` = sigma(W/nf, L) / sqrt(nf). A finger narrower than 0.42 um or wider than 4 um and a length outside 0.15 to 1 um are refused with ``MismatchError``, within 1e-9 um of the limits. The split of one 3 x 0.3 um device is compared in the following table, from the fit of section 3.2.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - A_VT (mV um)
-     - Residual, standard deviation
-     - A_beta (% um)
+     - One 3 um finger (mV)
+     - Two 1.5 um fingers (mV)
+     - Four 0.75 um fingers (mV)
    * - nfet_01v8
-     - 7.46
-     - 65.3 %
-     - 0.146
+     - 6.92
+     - 7.82
+     - 9.78
    * - pfet_01v8
-     - 7.87
-     - 4.5 %
-     - 0.076
+     - 8.39
+     - 8.39
+     - 8.37
 
-One coefficient does not hold the nfet. Its narrow and short points lie far above A_VT / sqrt(WL) (+161 % at 0.42 x 0.15 um) and its wide and long ones below it (-27 % at 4 x 1 um), so the run prints five of the nine nfet points as beyond 15 %. The pfet holds every point within 10 %. The width and length terms that the sizer needs belong to ``zinlatch:sizer``. The kit draws a threshold only, and the beta spread that the runs find follows from that draw through the model: its correlation with delta VT is 0.94 to 1.00 in magnitude at every point. A_beta is therefore no independent term, and adding it to the threshold term would count the same draw twice.
+An area law gives the same sigma for every split. The nfet in four 0.75 um fingers matches 41 % worse than in one finger of the same area, while the pfet does not depend on the split.
 
-3.3 Second count
+3.5 Second count
 ~~~~~~~~~~~~~~~~
 
-``python3 -m zinlatch.mismatch --check data/mismatch_sky130.csv`` counts 200 new pairs of each device at W = 0.75, L = 0.3 um (the first cut's input finger, not a fit point) on seeds that no fit run uses, and fails if sigma(delta VT) lies outside the fit's 95 % prediction band, which is set by the spread of the fit's own points. The results are listed in the following table, from the run inside ``tests/test_mismatch.py``.
+``python3 -m zinlatch.mismatch --check data/mismatch_sky130.csv`` counts 200 new pairs of each device at W = 0.75, L = 0.3 um (the first cut's input finger, not a fit point) on seeds 5000 and 5001, which no fit run uses. It fails if sigma(delta VT) lies outside the fit's 95 % prediction band. The band is t(n - 4) times the residual spread times sqrt(1 + 4/n), with n = 16 points, so the mean leverage of the fit stands in for that of the check point. The results are listed in the following table (``--check`` on the working tree of 2026-12-24, and the same figures from the run inside ``tests/test_mismatch.py``).
 
 .. list-table::
    :header-rows: 1
@@ -607,21 +771,21 @@ One coefficient does not hold the nfet. Its narrow and short points lie far abov
      - Result
    * - nfet_01v8
      - 19.55
-     - 15.74
-     - 0 to 40.72
+     - 19.57
+     - 17.85 to 21.29
      - inside
    * - pfet_01v8
      - 17.76
-     - 16.58
-     - 14.77 to 18.40
+     - 16.73
+     - 15.43 to 18.03
      - inside
 
-The nfet passes only because its band is wide. A count at half the fit would pass as well, which ``tests/test_mismatch.py`` keeps as a listed miss.
+The band runs 8.8 % (nfet) and 7.8 % (pfet) either side of the fit. That is narrower than 1.96 standard errors of the new count alone (9.8 %), so a correct fit fails the check about one time in ten. The pfet count lies 6.1 % above its fit.
 
-3.4 Run time
+3.6 Run time
 ~~~~~~~~~~~~
 
-``make mismatch`` took 46 s wall and 272 s user CPU on eight cores. The committed file is not rebuilt in CI. The second count runs in CI, in 28 s of CPU.
+``make mismatch`` took 2 min 39 s wall and 596 s user plus 11 s system CPU for the 32 runs, limited to five cores of a machine that other jobs shared (``taskset -c 0-4``, working tree of 2026-12-24). The committed file is not rebuilt in CI. The second count took 49 s wall and 48 s of CPU.
 
 4 Noise model
 -------------
@@ -685,4 +849,4 @@ The document calls the 1.73 uV figure the EMF, while the same paragraph defines 
 - Between table lengths the lookups follow the kit's length bins only as far as six lengths allow (section 2.3). A pfet between 0.18 and 0.25 um is not to be looked up.
 - The table is drawn at one width, and scaling it misses the kit's width bins: the nfet by up to 22 % in ID between 0.42 and 4 um, the pfet near its threshold by -66 % to +239 % (section 2.3).
 - ``gm``, ``gds``, ``gmb`` and ``sid`` are terminal figures that include the device's own series resistance. The model's thermal noise does not follow 4kT gds at VDS = 0 (0.76 to 0.89 of it in strong inversion at tt), so no identity of that kind is used as a check.
-- One coefficient leaves the nfet mismatch fit with a residual of 65 %, and the second count cannot fail the nfet low.
+- Each mismatch fit point carries the 5.0 % standard error of a 200-pair count, half the 10 % that the fit is held to, and the second count's band is narrower than that error (section 3.5).

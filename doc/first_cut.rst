@@ -88,7 +88,49 @@ The input offset was measured with 10 mV sources in series with one gate of each
    * - tail, inverters, other precharge switches
      - 0.013 or less
 
-The PMOS latch has almost no effect, because ``lp`` and ``ln`` have separated before either PMOS device turns on. The NMOS latch is referred almost one to one. With 40 samples of the kit's mismatch at tt, the review's point gives a sigma of 14.8 mV. Doubling the input pair's area takes sigma to 11.4 mV (W=6) or 12.5 mV (L=0.6), while doubling the NMOS latch's area takes it only to 14.1 mV (W=6) or 15.1 mV (L=0.3). The input pair dominates. At a common mode of vdd - 25 mV the input devices run at a high overdrive, where a mismatch of beta moves the trip point by (delta beta / beta) times Vov / 2, so its current-factor mismatch is likely the larger part. The threshold and current-factor shares were not separated by simulation.
+The PMOS latch has almost no effect, because ``lp`` and ``ln`` have separated before either PMOS device turns on. The NMOS latch is referred almost one to one. With 40 samples of the kit's mismatch at tt, the review's point gives a sigma of 14.8 mV. Doubling the input pair's area takes sigma to 11.4 mV (W=6) or 12.5 mV (L=0.6), while doubling the NMOS latch's area takes it only to 14.1 mV (W=6) or 15.1 mV (L=0.3). An earlier reading of these doublings took the input pair to dominate. The decomposition of the first cut by ``make referral`` (``data/decomposition_strongarm_sa.csv``, schematic with the wiring table, every finger its own device) does not bear that out. Each pair's factor times its own sigma of delta VT, with every finger drawn at its own width (per-finger fit of the device data page), gives the shares listed below. The input pair's four 0.75 um fingers give 9.8 mV of pair sigma, referred one to one, and the NMOS latch's two 1.5 um fingers give 14.4 mV, referred by 0.62 to 0.83. The two pairs therefore carry about half each, and the latch carries the larger share at the hot corners. The sum, 13.3 to 15.4 mV, is below the extracted 17.3 to 18.9 mV, so the threshold draw alone does not hold the whole offset of the extracted cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input factor
+     - NMOS latch factor
+     - Input share (mV)
+     - NMOS latch share (mV)
+     - Root sum of squares (mV)
+   * - tt
+     - 1.000
+     - 0.713
+     - 9.8
+     - 10.3
+     - 14.2
+   * - ss_cold
+     - 1.000
+     - 0.622
+     - 9.8
+     - 9.0
+     - 13.3
+   * - ss_hot
+     - 1.002
+     - 0.744
+     - 9.8
+     - 10.7
+     - 14.5
+   * - ff_cold
+     - 1.000
+     - 0.666
+     - 9.8
+     - 9.6
+     - 13.7
+   * - ff_hot
+     - 1.003
+     - 0.825
+     - 9.8
+     - 11.9
+     - 15.4
+
+The PMOS latch and the precharge switches add less than 0.6 mV at any corner.
 
 A random search of 48 points on the schematic (input W from 3 to 6 um at L 0.15 to 0.5, tail 0.42 to 1.5 um, NMOS latch 2 to 4 um, PMOS latch 0.42 to 1 um, precharge 0.42 to 0.6 um, inverter PMOS 1 to 1.6 um, 20 mismatch samples at tt each) found no sigma below 11.0 mV. The 30 mV row needs about 9.5 mV. Every point at or under 11.7 mV took more than 600 ps at ss_cold on the schematic or drew more than 300 fJ at ff_hot. The search script was a study outside the repository and is not kept. The sizer of a later issue replaces it.
 

@@ -3,12 +3,11 @@
 #----------------------------------------------------------------------
 
 import os
-import re
 from pathlib import Path
 
 import pytest
 
-from zinlatch import spice
+from zinlatch import runs, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,10 +22,10 @@ def need(path):
 
 def bench_body(name, vdd=1.8):
     """The netlisted bench without xschem's copy of the amplifier, so that a test can give its own."""
-    text = need(ROOT / "build" / "benches" / f"{name}.spice").read_text()
-    text = re.sub(r"(?ms)^\.subckt strongarm_sa\b.*?^\.ends\b[^\n]*\n", "", text).replace("\n.end\n", "\n")
-    assert text.count(".param vdd=1.8\n") == 1, f"{name}: the bench sets its supply other than by '.param vdd=1.8'"
-    return text.replace(".param vdd=1.8\n", f".param vdd={vdd}\n")
+    try:
+        return runs.bench_body(name, vdd)
+    except runs.RunError as error:
+        pytest.fail(f"{error}, with PDK_ROOT set")
 
 
 def kit_lines(process="tt", temp=27):

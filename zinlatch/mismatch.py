@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import stats
+from scipy import optimize, stats
 
 from . import spice
 from .tables import DEVICES, GEOMETRY
@@ -23,10 +23,15 @@ CURRENT_PER_SQUARE = 100e-9    # constant-current threshold, A times W/L
 GATE_STEP_V        = 0.001
 GATE_TOP_V         = 1.8
 OVERDRIVE_V        = 0.6       # beta reading above each device's own threshold
-FLAGGED_RESIDUAL   = 0.15
+FLAGGED_RESIDUAL   = 0.10      # of sigma(delta VT), printed by the fit run
+MIN_POINTS         = 8
+RANGE_SLACK_UM     = 1e-9
 
 # fit points, the same for both devices (um)
-POINTS = tuple((width, length) for width in (0.42, 1.0, 4.0) for length in (0.15, 0.3, 1.0))
+POINTS = tuple((width, length) for width in (0.42, 0.75, 1.5, 4.0) for length in (0.15, 0.25, 0.5, 1.0))
+
+# sigma(delta VT) = A / sqrt(WL) (1 + B/W) (1 + C/L) (1 + D/(WL))
+VT_TERMS = ("a_vt_mv_um", "b_vt_um", "c_vt_um", "d_vt_um2")
 
 # The second count runs at a geometry that is not a fit point, on seeds
 # that no fit run uses.
@@ -37,7 +42,7 @@ CHECK_SEED  = 5000
 HEADER = ("kind", "device", "w_um", "l_um", "pairs", "seed",
           "sigma_dvt_mv", "fit_dvt_mv", "residual_dvt_pct",
           "sigma_dbeta_pct", "fit_dbeta_pct", "residual_dbeta_pct", "correlation",
-          "a_vt_mv_um", "a_beta_pct_um")
+          *VT_TERMS, "a_beta_pct_um")
 
 
 class MismatchError(Exception):
@@ -154,25 +159,77 @@ def count(device, width, length, seed, folder, kit="sky130A", pairs=PAIRS):
 # Fit
 #----------------------------------------------------------------------
 
+def vt_law(coefficients, width, length):
+    a, b, c, d = coefficients
+    return a / np.sqrt(width * length) * (1 + b / width) * (1 + c / length) * (1 + d / (width * length))
+
+
+def check_vt_law(coefficients, widths, lengths, where):
+    """Refuse coefficients whose sigma(delta VT) is not positive and falling in both W and L over the range."""
+    a, b, c, d = coefficients
+    width, length = np.meshgrid(np.geomspace(*widths, 65), np.geomspace(*lengths, 65))
+    factors = (1 + b / width, 1 + c / length, 1 + d / (width * length))
+    if not (all(math.isfinite(value) for value in coefficients) and a > 0 and all(np.all(item > 0) for item in factors)):
+        raise MismatchError(f"{where}: sigma(delta VT) is not positive over W {widths[0]:g} to {widths[1]:g} um, "
+                            f"L {lengths[0]:g} to {lengths[1]:g} um")
+
+    # The sizer's optimiser follows the gradient, so every log slope must be
+    # negative, not only the differences between fit points.
+    area = d / (width * length + d)
+    slope_width = -0.5 - b / (width + b) - area
+    slope_length = -0.5 - c / (length + c) - area
+    if np.any(slope_width >= 0) or np.any(slope_length >= 0):
+        raise MismatchError(f"{where}: sigma(delta VT) does not fall with W and with L over W {widths[0]:g} to "
+                            f"{widths[1]:g} um, L {lengths[0]:g} to {lengths[1]:g} um")
+
+
 @dataclass(frozen=True)
 class Fit:
     device: str
     a_vt: float          # mV um
+    b_vt: float          # um, width term
+    c_vt: float          # um, length term
+    d_vt: float          # um^2, area term
     a_beta: float        # % um
-    residual_sd: float   # relative, of sigma(delta VT)
+    residual_sd: float   # relative, of sigma(delta VT), on points - 4 degrees of freedom
     points: int
     pairs: int
+    widths: tuple        # fitted range, um
+    lengths: tuple
+
+    @property
+    def vt(self):
+        return (self.a_vt, self.b_vt, self.c_vt, self.d_vt)
+
+    def inside(self, width, length):
+        if not (self.widths[0] - RANGE_SLACK_UM <= width <= self.widths[1] + RANGE_SLACK_UM):
+            raise MismatchError(f"{self.device}: a finger of W = {width:g} um is outside the fit's "
+                                f"{self.widths[0]:g} to {self.widths[1]:g} um")
+        if not (self.lengths[0] - RANGE_SLACK_UM <= length <= self.lengths[1] + RANGE_SLACK_UM):
+            raise MismatchError(f"{self.device}: L = {length:g} um is outside the fit's "
+                                f"{self.lengths[0]:g} to {self.lengths[1]:g} um")
 
     def sigma_vt_mv(self, width, length):
-        return self.a_vt / math.sqrt(width * length)
+        """sigma(delta VT) of a pair of single fingers of W x L."""
+        self.inside(width, length)
+        return float(vt_law(self.vt, width, length))
+
+    def device_pair_sigma_mv(self, total_width, length, fingers):
+        """sigma(delta VT) of a pair of devices of nf fingers each, every finger drawn on its own."""
+        if isinstance(fingers, bool) or int(fingers) != fingers or fingers < 1:
+            raise MismatchError(f"{self.device}: nf must be a whole number of at least 1, not {fingers!r}")
+        return self.sigma_vt_mv(total_width / fingers, length) / math.sqrt(fingers)
 
     def sigma_beta_pct(self, width, length):
         return self.a_beta / math.sqrt(width * length)
 
     def band_vt_mv(self, width, length, level=0.95):
         """Prediction band of a new count's sigma(delta VT), from the spread of the fit's own points."""
-        t = stats.t.ppf(0.5 + level / 2, self.points - 1)
-        spread = t * self.residual_sd * math.sqrt(1 + 1 / self.points)
+        terms = len(VT_TERMS)
+        t = stats.t.ppf(0.5 + level / 2, self.points - terms)
+
+        # The mean leverage, terms / points, stands in for the point's own.
+        spread = t * self.residual_sd * math.sqrt(1 + terms / self.points)
         centre = self.sigma_vt_mv(width, length)
         return max(0.0, centre * (1 - spread)), centre * (1 + spread)
 
@@ -186,18 +243,50 @@ def through_origin(x, y):
     return a, y / (a * x) - 1
 
 
+def fit_vt(width, length, sigma):
+    """Least squares of the four-term law on relative error, with its relative residuals."""
+    width, length, sigma = (np.asarray(item, float) for item in (width, length, sigma))
+    if not (np.all(np.isfinite(sigma)) and np.all(sigma > 0)):
+        raise MismatchError("a fit needs points with positive sigma")
+
+    def error(coefficients):
+        return vt_law(coefficients, width, length) / sigma - 1
+
+    def slopes(coefficients):
+        a, b, c, d = coefficients
+        model = vt_law(coefficients, width, length) / sigma
+        return np.column_stack([model / a, model / (width + b), model / (length + c), model / (width * length + d)])
+
+    start, _ = through_origin(1 / np.sqrt(width * length), sigma)
+    solution = optimize.least_squares(error, [start, 0.0, 0.0, 0.0], jac=slopes, method="lm",
+                                      xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    singular = np.linalg.svd(solution.jac, compute_uv=False)
+    if not solution.success or singular[-1] < 1e-9 * singular[0]:
+        raise MismatchError(f"the points do not fix the {len(VT_TERMS)} coefficients of sigma(delta VT)")
+    coefficients = tuple(float(value) for value in solution.x)
+    return coefficients, sigma / vt_law(coefficients, width, length) - 1
+
+
 def fit(counts):
     devices = {item.device for item in counts}
     if len(devices) != 1:
         raise MismatchError(f"a fit is of one device, not {sorted(devices)}")
     geometries = {(item.width, item.length) for item in counts}
-    if len(geometries) < 6 or len(geometries) != len(counts):
-        raise MismatchError(f"a fit needs six or more distinct W x L points, not {len(geometries)} of {len(counts)} counts")
+    if len(geometries) < MIN_POINTS or len(geometries) != len(counts):
+        raise MismatchError(f"a fit needs {MIN_POINTS} or more distinct W x L points, "
+                            f"not {len(geometries)} of {len(counts)} counts")
+    device = devices.pop()
+    width = [item.width for item in counts]
+    length = [item.length for item in counts]
+    vt, residual_vt = fit_vt(width, length, [item.sigma_vt_mv for item in counts])
     x = [1 / math.sqrt(item.width * item.length) for item in counts]
-    a_vt, residual_vt = through_origin(x, [item.sigma_vt_mv for item in counts])
     a_beta, residual_beta = through_origin(x, [item.sigma_beta_pct for item in counts])
-    result = Fit(devices.pop(), a_vt, a_beta, float(np.sqrt(np.sum(residual_vt ** 2) / (len(x) - 1))),
-                 len(x), sum(len(item.delta_vt) for item in counts))
+
+    widths, lengths = (min(width), max(width)), (min(length), max(length))
+    check_vt_law(vt, widths, lengths, f"fit of {device}")
+    residual_sd = float(np.sqrt(np.sum(residual_vt ** 2) / (len(counts) - len(VT_TERMS))))
+    result = Fit(device, *vt, a_beta, residual_sd, len(counts), sum(len(item.delta_vt) for item in counts),
+                 widths, lengths)
     return result, residual_vt, residual_beta
 
 
@@ -213,19 +302,40 @@ def write(path, results):
         handle.write(f"# {path.name}   generated by python3 -m zinlatch.mismatch; do not edit\n"
                      f"# kit tt_mm models, {PAIRS} pairs a point, |VDS| = {DRAIN_V} V, threshold at "
                      f"{CURRENT_PER_SQUARE * 1e9:g} nA x W/L, beta at {OVERDRIVE_V} V above each threshold\n"
-                     "# sigma(delta VT) = a_vt_mv_um / sqrt(W L), sigma(delta beta)/beta = a_beta_pct_um / sqrt(W L)\n"
-                     "# on fit rows, residual_dvt_pct is the standard deviation (n - 1) of the points' residuals of sigma(delta VT)\n")
+                     "# sigma(delta VT) of a pair of single fingers = a_vt_mv_um / sqrt(W L) (1 + b_vt_um / W) "
+                     "(1 + c_vt_um / L) (1 + d_vt_um2 / (W L))\n"
+                     "# sigma(delta beta)/beta = a_beta_pct_um / sqrt(W L)\n"
+                     "# residuals are measured / fit - 1; on fit rows, residual_dvt_pct is the standard deviation "
+                     f"(n - {len(VT_TERMS)}) of the points' residuals of sigma(delta VT)\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(HEADER)
         for result, residual_vt, residual_beta, counts in results:
             writer.writerow(["fit", result.device, "", "", result.pairs, "", "", "", f"{100 * result.residual_sd:.1f}",
-                             "", "", "", "", f"{result.a_vt:.4f}", f"{result.a_beta:.4f}"])
+                             "", "", "", "", f"{result.a_vt:.5f}", f"{result.b_vt:.6f}", f"{result.c_vt:.6f}",
+                             f"{result.d_vt:.6f}", f"{result.a_beta:.4f}"])
             for item, r_vt, r_beta in zip(counts, residual_vt, residual_beta):
                 writer.writerow(["point", item.device, f"{item.width:g}", f"{item.length:g}", len(item.delta_vt), item.seed,
                                  f"{item.sigma_vt_mv:.4f}", f"{result.sigma_vt_mv(item.width, item.length):.4f}",
                                  f"{100 * r_vt:.1f}", f"{item.sigma_beta_pct:.4f}",
                                  f"{result.sigma_beta_pct(item.width, item.length):.4f}", f"{100 * r_beta:.1f}",
-                                 f"{item.correlation:.3f}", "", ""])
+                                 f"{item.correlation:.3f}", "", "", "", "", ""])
+
+
+def number(path, line, entry, key):
+    try:
+        value = float(entry[key])
+    except ValueError:
+        raise MismatchError(f"{path}:{line}: {key} {entry[key]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MismatchError(f"{path}:{line}: {key} {entry[key]!r} is not finite")
+    return value
+
+
+def whole(path, line, entry, key):
+    try:
+        return int(entry[key])
+    except ValueError:
+        raise MismatchError(f"{path}:{line}: {key} {entry[key]!r} is not a whole number") from None
 
 
 def read(path):
@@ -235,39 +345,57 @@ def read(path):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise MismatchError(f"{path}: no such file") from None
-    numbered = [(number, line) for number, line in enumerate(lines, 1) if not line.startswith("#")]
-    rows = list(zip((number for number, _ in numbered), csv.reader(line for _, line in numbered)))
+    numbered = [(line, text) for line, text in enumerate(lines, 1) if not text.startswith("#")]
+    rows = list(zip((line for line, _ in numbered), csv.reader(text for _, text in numbered)))
     if not rows or tuple(rows[0][1]) != HEADER:
         raise MismatchError(f"{path}: the header is not {','.join(HEADER)}")
+
+    # rows
     fits, points = {}, {}
-    for number, row in rows[1:]:
+    for line, row in rows[1:]:
         if len(row) != len(HEADER):
-            raise MismatchError(f"{path}:{number}: row has {len(row)} fields, not {len(HEADER)}")
+            raise MismatchError(f"{path}:{line}: row has {len(row)} fields, not {len(HEADER)}")
         entry = dict(zip(HEADER, row))
-        try:
-            if entry["kind"] == "fit":
-                if entry["device"] in fits:
-                    raise MismatchError(f"{path}:{number}: row is a second fit of {entry['device']}")
-                values = [float(entry[key]) for key in ("a_vt_mv_um", "a_beta_pct_um", "residual_dvt_pct")]
-                fits[entry["device"]] = (*values, int(entry["pairs"]))
-            elif entry["kind"] == "point":
-                values = [float(entry[key]) for key in ("w_um", "l_um", "sigma_dvt_mv", "fit_dvt_mv",
-                                                        "sigma_dbeta_pct", "fit_dbeta_pct")]
-                if int(entry["pairs"]) < 2 or not all(math.isfinite(value) and value > 0 for value in values):
-                    raise MismatchError(f"{path}:{number}: row holds a point that is not positive and finite")
-                points[entry["device"]] = points.get(entry["device"], 0) + 1
-            else:
-                raise MismatchError(f"{path}:{number}: row is of unknown kind {entry['kind']!r}")
-        except ValueError:
-            raise MismatchError(f"{path}:{number}: row holds a field that is not a number") from None
+        device = entry["device"]
+        if device not in DEVICES:
+            raise MismatchError(f"{path}:{line}: row is of unknown device {device!r}")
+        if entry["kind"] == "fit":
+            if device in fits:
+                raise MismatchError(f"{path}:{line}: row is a second fit of {device}")
+            fits[device] = (line, tuple(number(path, line, entry, key) for key in VT_TERMS),
+                            number(path, line, entry, "a_beta_pct_um"),
+                            number(path, line, entry, "residual_dvt_pct"), whole(path, line, entry, "pairs"))
+        elif entry["kind"] == "point":
+            values = [number(path, line, entry, key) for key in ("w_um", "l_um", "sigma_dvt_mv", "fit_dvt_mv",
+                                                                  "sigma_dbeta_pct", "fit_dbeta_pct")]
+            pairs = whole(path, line, entry, "pairs")
+            if pairs < 2 or not all(value > 0 for value in values):
+                raise MismatchError(f"{path}:{line}: row holds a point that is not positive")
+            points.setdefault(device, []).append((line, *values[:2], values[3], pairs))
+        else:
+            raise MismatchError(f"{path}:{line}: row is of unknown kind {entry['kind']!r}")
+
+    # fits against their own points
     result = {}
-    for device, (a_vt, a_beta, residual_pct, pairs) in fits.items():
-        finite = all(math.isfinite(value) for value in (a_vt, a_beta, residual_pct))
-        if device not in DEVICES or points.get(device, 0) < 6 or not (finite and a_vt > 0 and a_beta >= 0 and residual_pct >= 0):
-            raise MismatchError(f"{path}: the fit of {device} is not of a kit device with six or more points "
-                                f"and finite, positive coefficients")
-        result[device] = Fit(device, a_vt, a_beta, residual_pct / 100, points[device], pairs)
-    missing = set(DEVICES) - set(result)
+    for device, (line, vt, a_beta, residual_pct, pairs) in fits.items():
+        own = points.get(device, [])
+        if len(own) < MIN_POINTS:
+            raise MismatchError(f"{path}: the fit of {device} has {len(own)} points, not {MIN_POINTS} or more")
+        if a_beta < 0 or residual_pct < 0:
+            raise MismatchError(f"{path}:{line}: the fit of {device} holds a negative a_beta_pct_um or residual")
+        if pairs != sum(item[4] for item in own):
+            raise MismatchError(f"{path}:{line}: the fit of {device} counts {pairs} pairs, "
+                                f"its points {sum(item[4] for item in own)}")
+        widths = (min(item[1] for item in own), max(item[1] for item in own))
+        lengths = (min(item[2] for item in own), max(item[2] for item in own))
+        check_vt_law(vt, widths, lengths, f"{path}: the fit of {device}")
+        result[device] = Fit(device, *vt, a_beta, residual_pct / 100, len(own), pairs, widths, lengths)
+        for point_line, width, length, written, _ in own:
+            model = result[device].sigma_vt_mv(width, length)
+            if abs(written / model - 1) > 5e-4:
+                raise MismatchError(f"{path}:{point_line}: fit_dvt_mv {written:g} is not the coefficients' "
+                                    f"{model:.4f} mV")
+    missing = (set(DEVICES) - set(result)) | (set(points) - set(result))
     if missing:
         raise MismatchError(f"{path}: no fit of {sorted(missing)[0]}")
     return result
@@ -290,13 +418,16 @@ def run_fit(out, folder, kit, jobs):
         own = [item for item in counts if item.device == device]
         result, residual_vt, residual_beta = fit(own)
         results.append((result, residual_vt, residual_beta, own))
-        print(f"{device}: A_VT = {result.a_vt:.3f} mV um, A_beta = {result.a_beta:.4f} % um, "
-              f"{result.pairs} pairs at {result.points} points")
-        for item, r_vt, r_beta in zip(own, residual_vt, residual_beta):
-            for name, residual in (("sigma(delta VT)", r_vt), ("sigma(delta beta)/beta", r_beta)):
-                if abs(residual) > FLAGGED_RESIDUAL:
-                    print(f"  residual worse than 15 %: {name} at W={item.width:g} L={item.length:g} um is "
-                          f"{100 * residual:+.1f} % from the fit")
+        worst = int(np.argmax(np.abs(residual_vt)))
+        print(f"{device}: A = {result.a_vt:.4f} mV um, B = {result.b_vt:+.5f} um, C = {result.c_vt:+.5f} um, "
+              f"D = {result.d_vt:+.5f} um^2, A_beta = {result.a_beta:.4f} % um, {result.pairs} pairs at "
+              f"{result.points} points")
+        print(f"  residual sd {100 * result.residual_sd:.1f} %, worst {100 * residual_vt[worst]:+.1f} % at "
+              f"W={own[worst].width:g} L={own[worst].length:g} um")
+        for item, residual in zip(own, residual_vt):
+            if abs(residual) > FLAGGED_RESIDUAL:
+                print(f"  residual over 10 %: sigma(delta VT) at W={item.width:g} L={item.length:g} um is "
+                      f"{100 * residual:+.1f} % from the fit")
     write(out, results)
     print(f"wrote {out}")
 

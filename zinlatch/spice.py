@@ -14,7 +14,7 @@ import numpy as np
 # run, because the runs themselves are spread over the cores.
 STARTUP = "set ngbehavior=hsa\nset num_threads=1\n"
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
+ERROR_LINE = re.compile(r"^[ \t]*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(Exception):

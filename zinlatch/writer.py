@@ -3,6 +3,7 @@
 #----------------------------------------------------------------------
 
 import argparse
+import sys
 from pathlib import Path
 
 from . import sizes as sizing
@@ -39,9 +40,9 @@ def schematic(sizes, source):
     for index, (port, direction) in enumerate(sizing.PORTS):
         lines.append(f"C {{{PIN_SYMBOLS[direction]}}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
 
-    # devices, each pin tied by a label
+    # devices present in the topology, each pin tied by a label
     label = 0
-    for index, (name, role, *nets) in enumerate(sizing.DEVICES):
+    for index, (name, role, *nets) in enumerate(sizing.devices(sizes)):
         size = sizes[role]
         x, y = 200 + (index % 5) * 200, (index // 5) * 200
         attributes = DEVICE_TEMPLATE.format(name=name, **size)
@@ -87,17 +88,22 @@ def symbol(source):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="write the xschem views of strongarm_sa")
     parser.add_argument("sizes")
     parser.add_argument("--out", default="xschem")
-    arguments = parser.parse_args()
-    sizes = sizing.load(arguments.sizes)
+    arguments = parser.parse_args(argv)
+    try:
+        sizes = sizing.load(arguments.sizes)
+    except sizing.SizesError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "strongarm_sa.sch").write_text(schematic(sizes, arguments.sizes))
     (out / "strongarm_sa.sym").write_text(symbol(arguments.sizes))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -8,16 +8,21 @@ Two commands cover the project. Both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes every view from source: the schematic and symbol from `sizes/strongarm_sa.toml`, the LVS netlist, the testbench decks, the GDS and the LEF |
+| `make` | Writes every view from source: the schematic and symbol from `sizes/strongarm_sa.toml`, the LVS netlist, the testbench decks, the GDS and the LEF, and rebuilds the sizer's point into `build/sizes/` |
 | `make check` | Builds the views, runs the unit tests and then `signoff run signoff/strongarm.toml` |
 
-The device data that the sizing steps read is made by three more targets, outside CI.
+The device and wiring data that the sizer reads, the sizer itself and the schematic study of a sizes file are made by the targets below, outside CI.
 
 | Command | What it does |
 |---|---|
 | `make tables` | Sweeps single nfet_01v8 and pfet_01v8 devices at every corner of the limits file into gm/ID tables, `build/tables/CORNER.npz` |
 | `make tables-accuracy` | Compares each corner's table with ngspice at lengths and gate biases off its grid |
 | `make mismatch` | Runs the pair Monte Carlo on the kit's `tt_mm` models and writes the fit, `data/mismatch_sky130.csv` |
+| `make wiring` | Sums the wiring capacitance of each net of the cell extracted by the last `signoff run` into `data/wiring_strongarm_sa.csv` |
+| `make devices` | Takes the device figures of the sizer's hand equations from the tables into `data/devices_strongarm_sa.csv` |
+| `make referral` | Simulates the referral factors, delay, energy and history on the sizer's grid (`specs/strongarm_grid.toml`) into `data/referral_strongarm_sa.csv`, and decomposes the first cut into `data/decomposition_strongarm_sa.csv` |
+| `make size` | Runs the sizer (`specs/strongarm_sizer.toml`) and copies its point to `sizes/strongarm_sa.sized.toml` |
+| `make feasibility SIZES=FILE` | Runs the schematic of a sizes file with the wiring table at the five corners, 40 samples on signoff's seeds and 40 on seeds 101 to 140, into `build/feasibility/` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
 
@@ -41,9 +46,9 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| `zinlatch/` | The Python package: spec file, device tables, mismatch fit, noise model, sizes, schematic writer, bench post-processing |
-| `specs/` | The spec file of the block, which names the locked limits file and holds the operating conditions |
-| `sizes/` | Device sizes of the block |
+| `zinlatch/` | The Python package: spec file, device tables, mismatch fit, noise model, sizes and topology, schematic writer, wiring table, sizer and its grid runs, schematic runs, bench post-processing |
+| `specs/` | The spec file of the block, which names the locked limits file and holds the operating conditions, and the sizer's goals and grid |
+| `sizes/` | Device sizes of the block: the first cut that the layout draws, the sizer's point and the base of the sizer's grid |
 | `data/` | Small generated tables, each with a header naming its generator |
 | `xschem/` | Schematic and symbol (written by `zinlatch.writer`), and the testbenches in `xschem/tb/` |
 | `layout/` | The Magic script that draws the cell |
