@@ -187,9 +187,83 @@ The point misses two rows on the schematic already. abs(mean) + 3 sigma reaches 
 5 Front
 -------
 
-``make front`` sizes the point at each of nine sigma goals with the ``p``/``q`` switches kept and without the final simulation, then runs each at tt with both seed sets and at ss_cold, ss_hot and ff_hot without samples. The points are listed in the following table.
+``make front`` sizes the point at each of nine sigma goals (9.2 to 15 mV) with the ``p``/``q`` switches kept and the same rounds of simulation as ``make size``, then runs each at tt with both seed sets and at ss_cold, ss_hot and ff_hot without samples (``build/front/``, not committed). The points are listed in the following table. The delay is the worse of ss_cold and ss_hot.
 
-FRONT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Sigma goal (mV)
+     - Tail / input / NMOS latch / lp, ln precharge / inverter PMOS (um)
+     - Sigma at tt, predicted (mV)
+     - Sigma at tt, seeds 1-40 / 101-140 (mV)
+     - Energy at ff_hot, predicted / simulated (fJ)
+     - Worse ss delay, predicted / simulated (ps)
+     - Area estimate (um2)
+   * - 9.2
+     - 1.03 / 4.61 / 3.70 / 1.00 / 1.62
+     - 8.49
+     - 9.08 / 8.65
+     - 368 / 377
+     - 449 / 448
+     - 91.4
+   * - 9.5
+     - 0.87 / 4.40 / 3.01 / 1.49 / 2.15
+     - 8.61
+     - 9.27 / 8.85
+     - 357 / 373
+     - 448 / 448
+     - 91.4
+   * - 10
+     - 0.85 / 4.15 / 2.99 / 1.11 / 2.16
+     - 9.06
+     - 9.81 / 9.32
+     - 347 / 365
+     - 450 / 450
+     - 88.0
+   * - 10.5
+     - 0.84 / 3.78 / 2.95 / 0.99 / 2.11
+     - 9.54
+     - 10.39 / 9.90
+     - 338 / 357
+     - 449 / 449
+     - 84.8
+   * - 11
+     - 0.83 / 3.50 / 2.81 / 1.00 / 2.08
+     - 10.00
+     - 10.92 / 10.43
+     - 331 / 350
+     - 447 / 448
+     - 82.4
+   * - 12
+     - 0.80 / 3.06 / 2.56 / 0.99 / 2.04
+     - 10.87
+     - 11.98 / 11.49
+     - 317 / 337
+     - 450 / 450
+     - 78.3
+   * - 13
+     - 0.79 / 2.99 / 2.34 / 0.59 / 2.00
+     - 11.72
+     - 13.05 / 12.25
+     - 307 / 326
+     - 448 / 450
+     - 74.7
+   * - 14
+     - 0.78 / 2.99 / 2.08 / 0.42 / 1.99
+     - 12.48
+     - 14.16 / 12.98
+     - 300 / 319
+     - 450 / 450
+     - 72.5
+   * - 15
+     - 0.78 / 2.66 / 2.00 / 0.42 / 1.93
+     - 13.39
+     - 15.16 / 14.00
+     - 294 / 312
+     - 448 / 449
+     - 69.9
+
+The front runs from 377 fJ at a sigma of 9.1 mV to 312 fJ at 15.2 mV (tt, seeds 1 to 40), with every point at 448 to 450 ps at ss after the sizer's rounds of simulation (two or three rounds each). Along it the sizer predicts sigma 6 to 13 % low against seeds 1 to 40 and 2 to 5 % low against seeds 101 to 140, and energy 2 to 6 % low. At 9.2 and 9.5 mV the area estimate binds with the delay and the offset, and beyond them the delay and the offset bind. The tail stays at 0.78 to 1.03 um, and the NMOS latch and the input pair shrink together as the goal loosens. No point of the front comes near 200 fJ, and the least-sigma end is 1.2 times the 7.5 mV that a 40-sample check needs.
 
 6 Attempt 1: wide fingers
 -------------------------
@@ -246,7 +320,7 @@ The same point without the switches and with the ``lp``/``ln`` precharge at 0.9 
 
 Without the switches the history misses the 1 mV goal at tt (-1.09 mV), ff_cold (-3.00 mV) and ff_hot (-2.94 mV) with nominal devices, and the worst sample reaches 3.25 mV. The sweep of section 3 was made at the grid's centre and at the ss corners only, and at this point and at the fast corners the cancellation does not hold. Dropping the switches saves 17 fJ at ff_hot and 51 ps at ss_hot, and does not lower sigma (10.91 against 9.66 mV at ss_hot on seeds 1 to 40).
 
-Attempt 1 therefore keeps the ``p``/``q`` switches. It holds delay and history at the five corners, but its offset sigma is 9.3 to 10.1 mV at ff_hot against the 7.5 mV that a 40-sample check needs, and its energy is 377 fJ against 200 fJ. ``zinlatch:feasibility`` stays open, counting attempt 1 of 3.
+Attempt 1 therefore keeps the ``p``/``q`` switches. It holds delay and history at the five corners, but its offset sigma is 9.3 to 10.1 mV at ff_hot against the 7.5 mV that a 40-sample check needs, and its energy is 377 fJ against 200 fJ (180 fJ with the allowance for extraction). ``zinlatch:feasibility`` stays open, counting attempt 1 of 3.
 
 7 What limits the point
 -----------------------
@@ -258,4 +332,42 @@ The NMOS latch pair is the larger part of the offset at every corner of the size
 
 The runs of this page and their cost on this machine (eight cores) are listed in the following table.
 
-RUNS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall
+     - CPU
+     - Note
+   * - ``make mismatch``
+     - 2 min 39 s
+     - 10 min
+     - held to five cores
+   * - ``make devices``
+     - 5 s
+     - 5 s
+     - from the tables of ``make tables``
+   * - ``make referral``, grid
+     - 31 min 43 s
+     - 191 min
+     - made in four parts of one generator (first 102 points on six cores, the input widths, the two sweeps, the added history widths) and merged; no single run over the whole grid was made
+   * - ``make referral``, first cut
+     - 6 min 33 s
+     - 11 min
+     - two jobs
+   * - ``make size``
+     - 3 min 46 s
+     - 9 min 45 s
+     - three rounds, 48 runs at the final points
+   * - ``make feasibility SIZES=sizes/strongarm_sa.sized.toml``
+     - 10 min 0 s
+     - 72 min
+     - 410 runs
+   * - ``make feasibility SIZES=sizes/strongarm_sa.attempt1_nopq.toml``
+     - 11 min 20 s
+     - 87 min
+     - 410 runs
+   * - ``make front``
+     - 35 min 51 s
+     - 194 min
+     - nine sizer runs and nine feasibility runs

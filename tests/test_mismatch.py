@@ -749,3 +749,17 @@ def test_second_count_inside_the_band(tmp_path, capsys):
     for device, line in zip((NFET, PFET), lines):
         assert line.startswith(f"{device} W=0.75 L=0.3: sigma(delta VT) ")
         assert line.endswith(": inside")
+
+
+# Off the fit's points: the fingers of the sizer's point (input 2.3 x 0.3,
+# NMOS latch 3.4 x 0.15) and a wide pfet, 200 new pairs each. A count of
+# 200 pairs has about 5 % of standard error.
+@pytest.mark.parametrize("device, width, length, seed", [
+    (NFET, 2.3, 0.3, 8102),
+    (NFET, 3.4, 0.15, 8103),
+    (PFET, 3.0, 0.3, 8101),
+])
+def test_count_off_the_fit_points_within_ten_percent(tmp_path, device, width, length, seed):
+    fit = mismatch.read(DATA)[device]
+    count = mismatch.count(device, width, length, seed, tmp_path, pairs=200)
+    assert count.sigma_vt_mv == approx(fit.sigma_vt_mv(width, length), rel=0.10)

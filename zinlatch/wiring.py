@@ -40,17 +40,21 @@ def net_of(node):
 # Extracted netlist
 #----------------------------------------------------------------------
 
-def subcircuit_lines(path):
-    """The cell's ports and its elements as (line number, fields), continuation lines joined."""
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise WiringError(f"{path}: no such file") from None
     except OSError as error:
         raise WiringError(f"{path}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise WiringError(f"{path}: not a text file") from None
+
+
+def subcircuit_lines(path):
+    """The cell's ports and its elements as (line number, fields), continuation lines joined."""
+    path = Path(path)
+    text = read_text(path)
 
     statements = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -171,14 +175,7 @@ def write(source, out):
 def read(path):
     """{net: wiring fF} from a data file written by write()."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WiringError(f"{path}: no such file") from None
-    except OSError as error:
-        raise WiringError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise WiringError(f"{path}: not a text file") from None
+    text = read_text(path)
 
     rows = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
     if not rows or rows[0].split(",") != list(COLUMNS):
