@@ -350,7 +350,7 @@ The runs of this page and their cost on this machine (eight cores) are listed in
    * - ``make referral``, grid
      - 31 min 43 s
      - 191 min
-     - made in four parts of one generator (first 102 points on six cores, the input widths, the two sweeps, the added history widths) and merged; no single run over the whole grid was made
+     - made in four parts of one generator (first 102 points on six cores, the input widths, the two sweeps, the added history widths) and merged; a single run over the whole grid afterwards (29 min 3 s wall, 169 min CPU on six cores) gave exactly the committed rows
    * - ``make referral``, first cut
      - 6 min 33 s
      - 11 min
