@@ -31,9 +31,7 @@ def bench_body(name, vdd=1.8):
 def kit_lines(process="tt", temp=27):
     """The kit's models at a process corner and its standard cells, for the clock buffer."""
     need(LIBRARY / "libs.tech")
-    return [f".lib {LIBRARY}/libs.tech/combined/sky130.lib.spice {process}",
-            f".include {LIBRARY}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-            f".temp {temp}"]
+    return runs.model_lines({"process": process, "temp": temp})
 
 
 def run(folder, title, lines, body):

@@ -83,6 +83,17 @@ def test_grid_below_the_kit_width_fails(tmp_path):
         referral.load_grid(edited(tmp_path, "latch_w = [2.0, 3.0, 4.0]", "latch_w = [0.41, 3.0, 4.0]", GRID))
 
 
+def test_grid_with_a_narrow_pq_switch_fails(tmp_path):
+    with pytest.raises(referral.ReferralError, match="precharge_pq_w"):
+        referral.load_grid(edited(tmp_path, "precharge_pq_w = 0.42", "precharge_pq_w = 0.41", GRID))
+
+
+def test_pq_point_without_the_switch_width_fails():
+    base = (decks.ROOT / "sizes" / "strongarm_sa.base.toml").read_text()
+    with pytest.raises(referral.ReferralError, match="width"):
+        referral.variant(base, 1.0, 3.0, True)
+
+
 def test_grid_without_its_base_fails(tmp_path):
     with pytest.raises(referral.ReferralError, match="base"):
         referral.load_grid(edited(tmp_path, 'base    = "../sizes/strongarm_sa.base.toml"', "", GRID))
@@ -127,6 +138,6 @@ def test_variant_replaces_the_grid_widths_and_the_topology():
     without = tomllib.loads(referral.variant(base, 0.7, 4.0, False, input_w=6.0))
     assert without["tail"]["w"] == 0.7 and without["latch_n"]["w"] == 4.0 and without["input"]["w"] == 6.0
     assert without["topology"]["pq_precharge"] is False and "precharge_pq" not in without
-    kept = tomllib.loads(referral.variant(base, 1.0, 4.5, True, 0.6, inverter_w=4.5))
+    kept = tomllib.loads(referral.variant(base, 1.0, 4.5, True, 0.6, inverter_w=4.5, pq_width=0.42))
     assert kept["precharge_pq"]["w"] == 0.42 and kept["precharge"]["w"] == 0.6
     assert kept["latch_n"]["nf"] == 2 and kept["inverter_p"]["nf"] == 2

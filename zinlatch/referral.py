@@ -44,14 +44,9 @@ class ReferralError(Exception):
 def load_grid(path):
     """The grid of the referral runs: base sizes, axes and the history sweep."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ReferralError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ReferralError(f"{path}: {error}") from None
+    table = specification.read_toml(path, "file", ReferralError)
     for key in ("base", "tail_w", "latch_w", "input_w", "history_precharge_w", "history_corners", "centre",
-                "precharge_w", "inverter_w"):
+                "precharge_w", "inverter_w", "precharge_pq_w"):
         if key not in table:
             raise ReferralError(f"{path}: no {key}")
     for key in ("tail_w", "latch_w", "input_w", "history_precharge_w", "precharge_w", "inverter_w"):
@@ -59,10 +54,12 @@ def load_grid(path):
         if not values or any(not isinstance(value, (int, float)) or value < 0.42 for value in values) \
                 or list(values) != sorted(set(values)):
             raise ReferralError(f"{path}: {key} must be rising widths of at least 0.42 um")
+    if not isinstance(table["precharge_pq_w"], (int, float)) or table["precharge_pq_w"] < 0.42:
+        raise ReferralError(f"{path}: precharge_pq_w must be a width of at least 0.42 um")
     return table
 
 
-def variant(base_text, tail_w, latch_w, pq, precharge_w=None, input_w=None, inverter_w=None):
+def variant(base_text, tail_w, latch_w, pq, precharge_w=None, input_w=None, inverter_w=None, pq_width=None):
     """The base sizes file with the tail, latch, input, precharge and inverter widths and the topology
     replaced."""
     table = tomllib.loads(base_text)
@@ -78,23 +75,16 @@ def variant(base_text, tail_w, latch_w, pq, precharge_w=None, input_w=None, inve
     if precharge_w is not None:
         table["precharge"]["w"] = precharge_w
     if pq:
-        table["precharge_pq"] = {"model": "pfet_01v8", "w": 0.42, "l": 0.15, "nf": 1}
+        if pq_width is None:
+            raise ReferralError("a grid point with the p/q switches needs their width")
+        table["precharge_pq"] = {"model": "pfet_01v8", "w": pq_width, "l": 0.15, "nf": 1}
     else:
         table.pop("precharge_pq", None)
     return toml_text(table, f"grid point of {GENERATOR}")
 
 
 def toml_text(table, comment):
-    lines = [f"# {comment}", f'cell = "{table.get("cell", "strongarm_sa")}"', ""]
-    topology = table["topology"]
-    lines += ["[topology]", f"pq_precharge = {'true' if topology['pq_precharge'] else 'false'}", ""]
-    for role in (*sizing.ROLES, "precharge_pq"):
-        if role not in table:
-            continue
-        entry = table[role]
-        lines += [f"[{role}]", f'model = "{entry["model"]}"', f"w     = {entry['w']:.4g}",
-                  f"l     = {entry['l']:.4g}", f"nf    = {int(entry['nf'])}", ""]
-    return "\n".join(lines)
+    return "\n".join([f"# {comment}", f'cell = "{table.get("cell", "strongarm_sa")}"', "", *sizing.role_lines(table)])
 
 
 #----------------------------------------------------------------------
@@ -191,7 +181,7 @@ def jobs_list(grid, base_text, corners):
         for input_w in (grid["input_w"] if pq else [base_input]):
             for tail_w in grid["tail_w"]:
                 for latch_w in grid["latch_w"]:
-                    text = variant(base_text, tail_w, latch_w, pq, input_w=input_w)
+                    text = variant(base_text, tail_w, latch_w, pq, input_w=input_w, pq_width=grid["precharge_pq_w"])
                     at_centre = math.isclose(tail_w, centre[0]) and math.isclose(latch_w, centre[1]) \
                         and math.isclose(input_w, base_input)
                     pairs = list(GRID_PAIRS)
@@ -201,7 +191,7 @@ def jobs_list(grid, base_text, corners):
                         key = (topology, tail_w, latch_w, input_w, base_precharge, base_inverter, corner["name"])
                         work.append((key, pairs, text, corner, "point"))
         for precharge_w in grid["history_precharge_w"]:
-            text = variant(base_text, centre[0], centre[1], pq, precharge_w)
+            text = variant(base_text, centre[0], centre[1], pq, precharge_w, pq_width=grid["precharge_pq_w"])
             for corner in corners:
                 if corner["name"] in grid["history_corners"]:
                     key = (topology, centre[0], centre[1], base_input, precharge_w, base_inverter, corner["name"])
@@ -212,7 +202,8 @@ def jobs_list(grid, base_text, corners):
     sweeps = [(width, base_inverter) for width in grid["precharge_w"] if not math.isclose(width, base_precharge)]
     sweeps += [(base_precharge, width) for width in grid["inverter_w"] if not math.isclose(width, base_inverter)]
     for precharge_w, inverter_w in sweeps:
-        text = variant(base_text, centre[0], centre[1], True, precharge_w, inverter_w=inverter_w)
+        text = variant(base_text, centre[0], centre[1], True, precharge_w, inverter_w=inverter_w,
+                       pq_width=grid["precharge_pq_w"])
         for corner in corners:
             key = ("pq", centre[0], centre[1], base_input, precharge_w, inverter_w, corner["name"])
             work.append((key, ["latch_n"], text, corner, "sweep"))

@@ -116,3 +116,15 @@ def load(path):
     if generator is not None and not isinstance(generator, str):
         raise SizesError(f"{path}: generator must be a string")
     return Sizes(roles, topology, check_predicted(path, table), generator)
+
+
+def role_lines(table):
+    """The [topology] and role tables of a sizes file, as written by the sizer and the grid."""
+    pq = "precharge_pq" in table
+    lines = ["[topology]", f"pq_precharge = {'true' if pq else 'false'}", ""]
+    for role in (*ROLES, *OPTIONAL_ROLES):
+        if role in table:
+            entry = table[role]
+            lines += [f"[{role}]", f'model = "{entry["model"]}"', f"w     = {entry['w']:.2f}", f"l     = {entry['l']:g}",
+                      f"nf    = {int(entry['nf'])}", ""]
+    return lines

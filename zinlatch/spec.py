@@ -126,13 +126,16 @@ def checked(path, where, table, schema):
     return table
 
 
-def read_toml(path, what):
+def read_toml(path, what, error=None):
+    """A TOML file as a table, refused with error (SpecError by default) where missing or garbled."""
+    error = error or SpecError
+    path = Path(path)
     try:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SpecError(f"{path}: no such {what}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path}: {error}") from None
+        raise error(f"{path}: no such {what}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: {reason}") from None
 
 
 #----------------------------------------------------------------------
