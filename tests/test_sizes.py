@@ -32,7 +32,7 @@ def without_pq(tmp_path):
 def test_sizes_load():
     table = sizes.load(SIZES)
     assert set(table) == set(sizes.ROLES) | {"precharge_pq"}
-    assert table.topology == {"pq_precharge": True}
+    assert table.topology == {"pq_precharge": True, "tail": "single", "input_isolation": False}
     assert table.predicted == {}
     assert sizes.devices(table) == sizes.DEVICES
 
@@ -127,7 +127,7 @@ def test_non_boolean_pq_precharge_fails(tmp_path, value):
 
 
 def test_unknown_topology_key_fails(tmp_path):
-    with pytest.raises(sizes.SizesError, match=r"\[topology\] needs exactly"):
+    with pytest.raises(sizes.SizesError, match=r"\[topology\] has the unknown key 'tail_switch'"):
         sizes.load(edited(tmp_path, "pq_precharge = true", "pq_precharge = true\ntail_switch = true"))
 
 
@@ -154,3 +154,98 @@ def test_unknown_table_fails(tmp_path):
 def test_symbol_pins_follow_the_port_order():
     pins = re.findall(r"\{name=(\w+) dir=(\w+)\}", writer.symbol("sizes/strongarm_sa.toml"))
     assert pins == list(sizes.PORTS)
+
+
+#----------------------------------------------------------------------
+# Two-step tail and input isolation
+#----------------------------------------------------------------------
+
+TWO_STEP = ROOT / "sizes" / "strongarm_sa.base_two_step.toml"
+
+
+def edited_two_step(tmp_path, old, new):
+    path = tmp_path / "two_step.toml"
+    text = TWO_STEP.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def with_isolation(tmp_path, width="1.0"):
+    text = SIZES.read_text().replace("pq_precharge = true", "pq_precharge = true\ninput_isolation = true", 1)
+    path = tmp_path / "isolation.toml"
+    path.write_text(text + f'\n[isolation]\nmodel = "nfet_01v8"\nw     = {width}\nl     = 0.15\nnf    = 1\n')
+    return path
+
+
+def test_two_step_tail_loads_with_its_delay_stage():
+    table = sizes.load(TWO_STEP)
+    assert table.topology == {"pq_precharge": True, "tail": "two_step", "input_isolation": False}
+    assert set(sizes.TWO_STEP_ROLES) <= set(table)
+    rows = {row[0]: row[1:] for row in sizes.devices(table)}
+    assert len(rows) == 20
+    assert rows["Mtail"] == ("tail", "tail", "clk", "vss", "vss")
+    assert rows["Mtails"] == ("tail_strong", "tail", "clkd", "vss", "vss")
+    assert rows["Mdn1"][1:3] == ("clkb", "clk") and rows["Mdp2"][1:4] == ("clkd", "clkb", "clk")
+
+
+def test_two_step_schematic_holds_every_device():
+    table = sizes.load(TWO_STEP)
+    text = writer.schematic(table, "two_step.toml")
+    for name, role, *_ in sizes.devices(table):
+        size = table[role]
+        assert re.search(rf"name={name} W={size['w']:g} L={size['l']:g} nf={size['nf']} ", text), name
+    assert "lab=clkd}" in text and "lab=clkb}" in text
+
+
+def test_two_step_without_a_delay_device_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r"\[delay_n2\]"):
+        sizes.load(edited_two_step(tmp_path, "[delay_n2]", "[delay_nx]"))
+
+
+def test_delay_stage_in_a_single_tail_file_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r'\[tail_strong\] is given but \[topology\] tail is not "two_step"'):
+        sizes.load(edited_two_step(tmp_path, 'tail         = "two_step"', ""))
+
+
+@pytest.mark.parametrize("value", ['"three_step"', "true", "2"])
+def test_unknown_tail_fails(tmp_path, value):
+    with pytest.raises(sizes.SizesError, match="tail must be 'single' or 'two_step'"):
+        sizes.load(edited_two_step(tmp_path, 'tail         = "two_step"', f"tail = {value}"))
+
+
+def test_role_lines_write_the_two_step_file_back(tmp_path):
+    table = sizes.load(TWO_STEP)
+    path = tmp_path / "again.toml"
+    path.write_text("\n".join(['cell = "strongarm_sa"', "", *sizes.role_lines(dict(table))]))
+    again = sizes.load(path)
+    assert dict(again) == dict(table) and again.topology == table.topology
+
+
+def test_first_cut_role_lines_keep_the_single_tail_unwritten():
+    lines = sizes.role_lines(dict(sizes.load(SIZES)))
+    assert lines[:3] == ["[topology]", "pq_precharge = true", ""]
+
+
+def test_input_isolation_moves_the_input_drains(tmp_path):
+    table = sizes.load(with_isolation(tmp_path))
+    rows = {row[0]: row[2:] for row in sizes.devices(table)}
+    assert rows["Minp"][0] == "pi" and rows["Minn"][0] == "qi"
+    assert rows["Misp"] == ("p", "clk", "pi", "vss") and rows["Misq"] == ("q", "clk", "qi", "vss")
+    assert rows["Mnlp"][2] == "p"
+    text = writer.schematic(table, "isolation.toml")
+    assert "name=Misp W=1 L=0.15 nf=1 " in text and "lab=pi}" in text
+
+
+def test_isolation_switches_without_the_topology_fail(tmp_path):
+    path = with_isolation(tmp_path)
+    path.write_text(path.read_text().replace("input_isolation = true\n", "", 1))
+    with pytest.raises(sizes.SizesError, match=r"\[isolation\] is given but \[topology\] input_isolation is false"):
+        sizes.load(path)
+
+
+def test_non_boolean_isolation_fails(tmp_path):
+    path = with_isolation(tmp_path)
+    path.write_text(path.read_text().replace("input_isolation = true", "input_isolation = 1", 1))
+    with pytest.raises(sizes.SizesError, match="input_isolation must be true or false"):
+        sizes.load(path)

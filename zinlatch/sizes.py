@@ -6,11 +6,18 @@ import tomllib
 from pathlib import Path
 
 ROLES = ("tail", "input", "latch_n", "latch_p", "precharge", "inverter_p", "inverter_n")
-OPTIONAL_ROLES = ("precharge_pq",)
+TWO_STEP_ROLES = ("tail_strong", "delay_p1", "delay_n1", "delay_p2", "delay_n2")
+OPTIONAL_ROLES = ("precharge_pq", *TWO_STEP_ROLES, "isolation")
 MODELS = ("nfet_01v8", "pfet_01v8")
 PORTS = (("clk", "in"), ("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"),
          ("vdd", "inout"), ("vss", "inout"))
-TOPOLOGY = ("pq_precharge",)
+TAILS = ("single", "two_step")
+# key: (allowed values, default); a key left at its default is not written
+TOPOLOGY = {
+    "pq_precharge":    ((True, False), None),
+    "tail":            (TAILS, "single"),
+    "input_isolation": ((True, False), False),
+}
 OTHER_KEYS = ("cell", "generator", "topology", "predicted")
 
 # instance      role           drain  gate  source  body
@@ -32,6 +39,27 @@ DEVICES = (
     ("Mbnn",   "inverter_n",   "outn", "ln",  "vss",  "vss"),
 )
 
+# Two-step tail: the tail above is the weak one, on the enable; the
+# strong one waits for clkd, which two inverters delay. The second
+# pull-up hangs from clk, so clkd falls towards a threshold as soon as
+# the enable falls.
+TWO_STEP_DEVICES = (
+    ("Mtails", "tail_strong",  "tail", "clkd", "vss",  "vss"),
+    ("Mdp1",   "delay_p1",     "clkb", "clk",  "vdd",  "vdd"),
+    ("Mdn1",   "delay_n1",     "clkb", "clk",  "vss",  "vss"),
+    ("Mdp2",   "delay_p2",     "clkd", "clkb", "clk",  "vdd"),
+    ("Mdn2",   "delay_n2",     "clkd", "clkb", "vss",  "vss"),
+)
+
+# Input isolation: switches between p, q and the input drains, open in
+# precharge, so that the tail node and the input channels are not
+# charged again through the input pair.
+ISOLATION_DEVICES = (
+    ("Misp",   "isolation",    "p",    "clk",  "pi",   "vss"),
+    ("Misq",   "isolation",    "q",    "clk",  "qi",   "vss"),
+)
+ISOLATED_DRAINS = {"Minp": "pi", "Minn": "qi"}
+
 
 class SizesError(Exception):
     pass
@@ -48,8 +76,32 @@ class Sizes(dict):
 
 
 def devices(sizes):
-    """The DEVICES rows present in this topology."""
-    return tuple(row for row in DEVICES if row[1] in sizes)
+    """The device rows of this topology, in schematic order."""
+    topology = getattr(sizes, "topology", {}) or {}
+    rows = []
+    for row in DEVICES:
+        if row[1] not in sizes:
+            continue
+        if topology.get("input_isolation") and row[0] in ISOLATED_DRAINS:
+            row = (row[0], row[1], ISOLATED_DRAINS[row[0]], *row[3:])
+        rows.append(row)
+    if topology.get("tail") == "two_step":
+        rows += TWO_STEP_DEVICES
+    if topology.get("input_isolation"):
+        rows += ISOLATION_DEVICES
+    return tuple(rows)
+
+
+def required_roles(topology):
+    """Roles that a sizes file of this topology must hold, beyond ROLES."""
+    roles = []
+    if topology["pq_precharge"]:
+        roles.append("precharge_pq")
+    if topology["tail"] == "two_step":
+        roles += TWO_STEP_ROLES
+    if topology["input_isolation"]:
+        roles.append("isolation")
+    return roles
 
 
 def check_role(path, role, entry):
@@ -73,11 +125,22 @@ def check_topology(path, table):
     topology = table.get("topology")
     if not isinstance(topology, dict):
         raise SizesError(f"{path}: no [topology] table")
-    if set(topology) != set(TOPOLOGY):
-        raise SizesError(f"{path}: [topology] needs exactly {', '.join(TOPOLOGY)}")
-    if not isinstance(topology["pq_precharge"], bool):
-        raise SizesError(f"{path}: [topology] pq_precharge must be true or false")
-    return dict(topology)
+    unknown = set(topology) - set(TOPOLOGY)
+    if unknown:
+        raise SizesError(f"{path}: [topology] has the unknown key {sorted(unknown)[0]!r}")
+    checked = {}
+    for key, (allowed, default) in TOPOLOGY.items():
+        if key not in topology:
+            if default is None:
+                raise SizesError(f"{path}: [topology] needs {key}")
+            checked[key] = default
+            continue
+        value = topology[key]
+        if not any(value is choice if isinstance(choice, bool) else value == choice for choice in allowed):
+            shown = " or ".join("true" if choice is True else "false" if choice is False else repr(choice) for choice in allowed)
+            raise SizesError(f"{path}: [topology] {key} must be {shown}")
+        checked[key] = value
+    return checked
 
 
 def check_predicted(path, table):
@@ -103,10 +166,14 @@ def load(path):
     # roles
     topology = check_topology(path, table)
     roles = {role: check_role(path, role, table.get(role)) for role in ROLES}
-    if topology["pq_precharge"]:
-        roles["precharge_pq"] = check_role(path, "precharge_pq", table.get("precharge_pq"))
-    elif "precharge_pq" in table:
-        raise SizesError(f"{path}: [precharge_pq] is given but [topology] pq_precharge is false")
+    required = required_roles(topology)
+    for role in OPTIONAL_ROLES:
+        if role in required:
+            roles[role] = check_role(path, role, table.get(role))
+        elif role in table:
+            reason = ("pq_precharge is false" if role == "precharge_pq"
+                      else "input_isolation is false" if role == "isolation" else 'tail is not "two_step"')
+            raise SizesError(f"{path}: [{role}] is given but [topology] {reason}")
 
     # the rest
     unknown = set(table) - set(ROLES) - set(OPTIONAL_ROLES) - set(OTHER_KEYS)
@@ -118,10 +185,26 @@ def load(path):
     return Sizes(roles, topology, check_predicted(path, table), generator)
 
 
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return f'"{value}"'
+
+
+def topology_of(table):
+    """The topology that a table of roles implies."""
+    return {"pq_precharge": "precharge_pq" in table,
+            "tail": "two_step" if "tail_strong" in table else "single",
+            "input_isolation": "isolation" in table}
+
+
 def role_lines(table):
     """The [topology] and role tables of a sizes file, as written by the sizer and the grid."""
-    pq = "precharge_pq" in table
-    lines = ["[topology]", f"pq_precharge = {'true' if pq else 'false'}", ""]
+    lines = ["[topology]"]
+    for key, value in topology_of(table).items():
+        if value != TOPOLOGY[key][1]:
+            lines.append(f"{key} = {toml_value(value)}")
+    lines.append("")
     for role in (*ROLES, *OPTIONAL_ROLES):
         if role in table:
             entry = table[role]
