@@ -31,3 +31,32 @@ def test_too_few_or_broken_samples_fail(values):
 def test_seed_sets_are_signoffs_and_the_fresh_set():
     assert list(feasibility.SEED_SETS["signoff"]) == list(range(1, 41))
     assert list(feasibility.SEED_SETS["fresh"]) == list(range(101, 141))
+
+
+#----------------------------------------------------------------------
+# Generated page
+#----------------------------------------------------------------------
+
+def report(split=None, factors=None):
+    entry = {"decision": {"figures": {"delay_ps": 242.9, "energy_fj": 377.0}}, "nominal": {"history_mv": 0.0},
+             "samples": {}}
+    if split is not None:
+        entry["split"] = split
+    if factors is not None:
+        entry["factors"] = factors
+    return {"sizes": "sizes/x.toml", "wiring": "data/w.csv", "grid": None, "corners": {"ff_hot": entry}}
+
+
+def test_page_lists_the_split_and_the_factors():
+    page = feasibility.rst(report({"load_fj": 78.408, "total_fj": 374.6, "clkd_rise_ps": 96.7, "clkd_start_v": 0.0},
+                                  {"factor_input": -1.0, "factor_latch_n": -0.628}), "t", "c")
+    assert "   * - Load, 20 fF\n     - 78.4 fJ" in page
+    assert "   * - clkd after the enable's rise\n     - 96.7 ps" in page
+    assert "   * - clkd at the start of the run\n     - 0.00 V" in page
+    assert "     - 1.000\n     - 0.628\n" in page
+
+
+def test_page_says_where_a_run_failed_or_was_not_made():
+    page = feasibility.rst(report({"error": "ngspice exited 1"}), "t", "c")
+    assert "The probed run failed: ngspice exited 1" in page
+    assert page.count("not run") >= 2

@@ -12,12 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import runs, spice
+from . import referral, runs, spice, split
 from . import sizes as sizing
 from . import spec as specification
 from . import wiring as wiring_table
 
 SEED_SETS = {"signoff": range(1, 41), "fresh": range(101, 141)}
+SPLIT_CORNER = "ff_hot"
+SPLIT_LEVEL_V = 0.005
+FACTOR_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 class FeasibilityError(Exception):
@@ -33,11 +36,15 @@ def statistics(values):
     return mean, sigma, abs(mean) + 3 * sigma
 
 
-def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None, jobs=None, sample_corners=None):
-    """Offsets of every seed, the nominal history and the decision figures at each corner."""
+def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None, jobs=None, sample_corners=None,
+        grid_path=None):
+    """Offsets of every seed, the nominal history and the decision figures at each corner, and the
+    energy split at ff_hot and 5 mV where ff_hot is run. grid_path's wiring stand-ins join the wiring."""
     spec = specification.load(spec_path)
     chosen = [corner for corner in spec.corners if corners is None or corner["name"] in corners]
     wiring = wiring_table.read(wiring_path)
+    if grid_path:
+        wiring = referral.wiring_with_standin(wiring, referral.load_grid(grid_path), grid_path)
     folder = Path(folder)
     cell = runs.with_wiring(runs.split_fingers(runs.netlist(sizes_path, folder / "netlist")), wiring)
     sets = {name: SEED_SETS[name] for name in (seed_sets or SEED_SETS)}
@@ -46,6 +53,10 @@ def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None
     for corner in chosen:
         work.append((corner, "decision", None))
         work.append((corner, "nominal", None))
+        if corner["name"] == SPLIT_CORNER:
+            work.append((corner, "split", None))
+        if corner["name"] in FACTOR_CORNERS:
+            work.append((corner, "factors", None))
         if sample_corners is None or corner["name"] in sample_corners:
             for name, seeds in sets.items():
                 work += [(corner, name, seed) for seed in seeds]
@@ -57,18 +68,26 @@ def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None
             if kind == "decision":
                 figures, notes = runs.decision(where, corner, cell)
                 return entry, {"figures": figures, "notes": notes}
+            if kind == "split":
+                return entry, split.split(where, corner, cell, SPLIT_LEVEL_V, spec.load_output_ff * 1e-15)
+            if kind == "factors":
+                return entry, referral.point(where, corner, Path(sizes_path).read_text(), wiring, ["input", "latch_n"],
+                                             with_decision=False, with_start=False)
             return entry, runs.offset(where, corner, cell, seed=seed)
-        except (runs.RunError, spice.SpiceError) as error:
+        except (runs.RunError, spice.SpiceError, split.SplitError, referral.ReferralError) as error:
             return entry, {"error": str(error)}
 
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         results = list(pool.map(one, work))
 
-    report = {"sizes": str(sizes_path), "wiring": str(wiring_path), "corners": {}}
+    report = {"sizes": str(sizes_path), "wiring": str(wiring_path), "grid": str(grid_path) if grid_path else None,
+              "corners": {}}
     for (corner, kind, seed), found in results:
         entry = report["corners"].setdefault(corner["name"], {"samples": {name: {} for name in sets}})
         if kind == "decision":
             entry["decision"] = found
+        elif kind in ("split", "factors"):
+            entry[kind] = found
         elif kind == "nominal":
             entry["nominal"] = found
         else:
@@ -88,16 +107,38 @@ def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None
     return report
 
 
+SPLIT_LABELS = {
+    "load_fj":               "Load, 20 fF",
+    "inverters_fj":          "Output inverters beyond the load",
+    "lp_ln_fj":              "lp and ln",
+    "p_q_fj":                "p and q",
+    "tail_channels_fj":      "Tail node and input channels",
+    "tail_precharge_fj":     "Through the tails in precharge",
+    "regeneration_fj":       "Regeneration",
+    "delay_stage_fj":        "Delay stage from vdd",
+    "delay_stage_enable_fj": "Delay stage through the enable, inside the enable's share",
+    "enable_fj":             "Enable",
+    "other_fj":              "Other",
+    "total_fj":              "Total",
+    "clkd_rise_ps":          "clkd after the enable's rise",
+    "clkd_fall_ps":          "clkd after the enable's fall",
+    "clkd_start_v":          "clkd at the start of the run",
+}
+
+
 def rst(report, title, command):
     """A generated page of one run: the figures at each corner, in a list-table."""
     lines = [title, "=" * len(title), "",
              f".. generated by zinlatch.feasibility from ``{command}``; rebuild with that command, never edit", "",
-             f"The sizes are ``{report['sizes']}`` and the wiring stand-ins come from ``{report['wiring']}``. "
+             f"The sizes are ``{report['sizes']}`` and the wiring stand-ins come from ``{report['wiring']}``"
+             + (f", with those of ``{report['grid']}`` for the nets that it names. " if report.get("grid") else ". ") +
              "Sigma is over one seed set of 40 samples, and bound is abs(mean) + 3 sigma. "
              "Energy is the worse of the 50 mV and 5 mV inputs, and delay the 50 mV input. "
-             "History is that of nominal devices, and worst history the largest over the samples.", "",
+             "History is that of nominal devices, and worst history the largest over the samples. A factor is the "
+             "trip-point shift per volt of a 10 mV source in series with the gate of one device of the pair, with nominal "
+             "devices.", "",
              ".. list-table::", "   :header-rows: 1", ""]
-    header = ["Corner", "Delay (ps)", "Energy (fJ)", "History (mV)"]
+    header = ["Corner", "Delay (ps)", "Energy (fJ)", "History (mV)", "Input factor", "NMOS latch factor"]
     for name in SEED_SETS:
         header += [f"Sigma, {name} (mV)", f"Mean, {name} (mV)", f"Bound, {name} (mV)", f"Worst history, {name} (mV)"]
     lines.append("   * - " + "\n     - ".join(header))
@@ -106,6 +147,12 @@ def rst(report, title, command):
         cells = [corner, f"{figures['delay_ps']:.1f}" if "delay_ps" in figures else "failed",
                  f"{figures['energy_fj']:.1f}" if "energy_fj" in figures else "failed",
                  f"{entry['nominal']['history_mv']:+.2f}" if "history_mv" in entry.get("nominal", {}) else "failed"]
+        factors = entry.get("factors")
+        for pair in ("input", "latch_n"):
+            if factors is None:
+                cells.append("not run")
+            else:
+                cells.append(f"{abs(factors[f'factor_{pair}']):.3f}" if f"factor_{pair}" in factors else "failed")
         for name in SEED_SETS:
             summary = entry.get(f"offset_{name}", {})
             if "sigma_mv" in summary:
@@ -114,6 +161,18 @@ def rst(report, title, command):
             else:
                 cells += ["not run" if not summary else f"{len(summary['errors'])} failed"] + ["-"] * 3
         lines.append("   * - " + "\n     - ".join(cells))
+    found = report["corners"].get(SPLIT_CORNER, {}).get("split")
+    if found:
+        lines += ["", f"The energy split at {SPLIT_CORNER} and {SPLIT_LEVEL_V * 1e3:g} mV, from one probed run of the decision "
+                  "bench, is listed in the following table.", ""]
+        if "error" in found:
+            lines.append(f"The probed run failed: {found['error']}")
+        else:
+            lines += [".. list-table::", "   :header-rows: 1", "", "   * - Part\n     - Figure"]
+            for name, value in found.items():
+                unit = {"fj": "fJ", "ps": "ps", "v": "V"}[name.rsplit("_", 1)[1]]
+                text = f"{value:.2f}" if unit == "V" else f"{value:.1f}"
+                lines.append(f"   * - {SPLIT_LABELS.get(name, name)}\n     - {text} {unit}")
     return "\n".join(lines) + "\n"
 
 
@@ -122,6 +181,7 @@ def main(argv=None):
     parser.add_argument("sizes")
     parser.add_argument("--spec", default="specs/strongarm.toml")
     parser.add_argument("--wiring", default="data/wiring_strongarm_sa.csv")
+    parser.add_argument("--grid", help="grid file whose [wiring_standin] joins the wiring")
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--seed-sets", nargs="*", choices=sorted(SEED_SETS))
     parser.add_argument("--sample-corners", nargs="*", help="corners with Monte Carlo samples (default: every corner run)")
@@ -133,9 +193,9 @@ def main(argv=None):
     try:
         sizing.load(arguments.sizes)
         report = run(arguments.sizes, arguments.spec, arguments.wiring, Path(arguments.work), arguments.corners,
-                     arguments.seed_sets, arguments.jobs, arguments.sample_corners)
+                     arguments.seed_sets, arguments.jobs, arguments.sample_corners, arguments.grid)
     except (FeasibilityError, runs.RunError, spice.SpiceError, specification.SpecError, sizing.SizesError,
-            wiring_table.WiringError) as error:
+            wiring_table.WiringError, referral.ReferralError) as error:
         print(f"feasibility: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
@@ -161,6 +221,19 @@ def main(argv=None):
         if "error" in decision or "error" in entry.get("nominal", {}):
             failed = True
             line += "  a nominal run failed"
+        if "factors" in entry:
+            if "error" in entry["factors"]:
+                failed = True
+                line += "  the factor runs failed"
+            else:
+                line += "  factors " + " ".join(f"{abs(value):.3f}" for value in entry["factors"].values())
+        if "split" in entry:
+            if "error" in entry["split"]:
+                failed = True
+                line += "  the energy split failed"
+            else:
+                line += "  split " + " ".join(f"{name.removesuffix('_fj')} {value:.1f}" for name, value in entry["split"].items()
+                                              if name.endswith("_fj"))
         print(line)
     return 1 if failed else 0
 
