@@ -11,7 +11,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BENCHES   = decision offset
 
-.PHONY: all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral size feasibility front test signoff check clean
+.PHONY: all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front test signoff check clean
 
 all: views benches sized
 
@@ -105,6 +105,11 @@ referral:
 	$(PYTHON) -m zinlatch.referral $(SPEC) --decompose sizes/$(CELL).toml \
 	  --out data/decomposition_$(CELL).csv --work build/referral/first_cut
 
+# the same for the two-step tail of attempt 2, on its own grid
+referral-two-step:
+	$(PYTHON) -m zinlatch.referral $(SPEC) --grid specs/strongarm_grid_two_step.toml \
+	  --out data/referral_two_step_$(CELL).csv --work build/referral/two_step
+
 #----------------------------------------------------------------------
 # Sizer
 #----------------------------------------------------------------------
@@ -122,10 +127,26 @@ build/sizes/$(CELL).sized.toml: $(SIZER_INPUTS) build/benches/offset.spice build
 size: build/sizes/$(CELL).sized.toml
 	cp $< sizes/$(CELL).sized.toml
 
+# attempt 2: the two-step tail, sized on its own grid
+size-two-step: benches
+	$(PYTHON) -m zinlatch.sizer specs/strongarm_sizer_two_step.toml --pq kept --best \
+	  --out sizes/$(CELL).attempt2_two_step.toml --work build/sizer_two_step --rebuild 'make size-two-step'
+
+# the least-energy point within the sigma goal once the area goal is 110 um2
+size-area: benches
+	$(PYTHON) -m zinlatch.sizer specs/strongarm_sizer.toml --pq kept --area 110 \
+	  --out sizes/$(CELL).area_110.toml --work build/sizer_area --rebuild 'make size-area'
+
+# energy split of SIZES at ff_hot and 5 mV, one probed run
+split: benches
+	$(PYTHON) -m zinlatch.split $(SIZES) $(if $(GRID),--grid $(GRID)) $(if $(WIRING),--wiring $(WIRING)) \
+	  --work build/split/$(notdir $(basename $(SIZES)))
+
 # schematic runs of SIZES with the wiring table: 40 samples on signoff's
 # seeds and 40 on seeds 101 to 140 at every corner
 feasibility: benches
-	$(PYTHON) -m zinlatch.feasibility $(SIZES) --out build/feasibility/$(notdir $(basename $(SIZES))).json \
+	$(PYTHON) -m zinlatch.feasibility $(SIZES) $(if $(GRID),--grid $(GRID)) $(if $(WIRING),--wiring $(WIRING)) \
+	  --out build/feasibility/$(notdir $(basename $(SIZES))).json \
 	  --work build/feasibility/$(notdir $(basename $(SIZES))) --rst doc/feasibility/$(notdir $(basename $(SIZES))).rst
 
 # the sizer's front: its point at each sigma goal, with the same rounds

@@ -99,6 +99,43 @@ def test_grid_without_its_base_fails(tmp_path):
         referral.load_grid(edited(tmp_path, 'base    = "../sizes/strongarm_sa.base.toml"', "", GRID))
 
 
+TWO_STEP_GRID = decks.ROOT / "specs" / "strongarm_grid_two_step.toml"
+
+
+def test_two_step_grid_runs_only_its_topology_with_its_stand_ins():
+    grid = referral.load_grid(TWO_STEP_GRID)
+    assert grid["topologies"] == ["pq"] and grid["wiring_standin"] == {"clkb": 1.0, "clkd": 1.0}
+    base = (decks.ROOT / "sizes" / "strongarm_sa.base_two_step.toml").read_text()
+    work = referral.jobs_list(grid, base, spec.load(decks.ROOT / "specs" / "strongarm.toml").corners)
+    assert {key[0] for key, *_ in work} == {"pq"}
+    assert all('tail = "two_step"' in text for _, _, text, _, _ in work)
+
+
+def test_grid_without_topologies_keeps_both():
+    assert referral.load_grid(GRID)["topologies"] == ["pq", "nopq"]
+
+
+@pytest.mark.parametrize("value", ['["pq", "pq"]', '["two_step"]', "[]", '"pq"'])
+def test_unknown_or_repeated_topology_fails(tmp_path, value):
+    path = edited(tmp_path, 'topologies = ["pq"]', f"topologies = {value}", TWO_STEP_GRID)
+    with pytest.raises(referral.ReferralError, match="topologies"):
+        referral.load_grid(path)
+
+
+@pytest.mark.parametrize("value", ["-0.1", "true", '"1 fF"'])
+def test_bad_stand_in_fails(tmp_path, value):
+    path = edited(tmp_path, "clkd = 1.0", f"clkd = {value}", TWO_STEP_GRID)
+    with pytest.raises(referral.ReferralError, match="wiring_standin"):
+        referral.load_grid(path)
+
+
+def test_stand_in_for_an_extracted_net_fails():
+    grid = {"wiring_standin": {"p": 1.0}}
+    with pytest.raises(referral.ReferralError, match="'p'"):
+        referral.wiring_with_standin({"p": 2.76, "q": 2.77}, grid)
+    assert referral.wiring_with_standin({"p": 2.76}, {"wiring_standin": {"clkd": 1}}) == {"p": 2.76, "clkd": 1.0}
+
+
 #----------------------------------------------------------------------
 # Simulated factor against the hand figure
 #----------------------------------------------------------------------

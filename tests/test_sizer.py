@@ -8,7 +8,7 @@ import re
 import pytest
 
 import decks
-from zinlatch import referral, sizer, sizes
+from zinlatch import referral, runs, sizer, sizes, split
 
 CONFIG = decks.ROOT / "specs" / "strongarm_sizer.toml"
 SIZED = decks.ROOT / "sizes" / "strongarm_sa.sized.toml"
@@ -154,7 +154,8 @@ def test_interpolated_factor_against_a_fresh_simulation_off_the_grid(inputs, tmp
 #----------------------------------------------------------------------
 
 def test_sizer_run_twice_gives_the_same_file(tmp_path):
-    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    # the file's name is in its banner, so both runs write the same name
+    first, second = tmp_path / "first" / "sized.toml", tmp_path / "second" / "sized.toml"
     for path in (first, second):
         assert sizer.main([str(CONFIG), "--pq", "kept", "--best", "--no-check", "--out", str(path)]) == 0
     assert first.read_text() == second.read_text()
@@ -198,3 +199,103 @@ def test_load_energy_is_c_v_squared(inputs):
     split = sizer.hand(inputs, table, "ff_hot", 1.98)["energy_split"]
     assert split["load"] == pytest.approx(20e-15 * 1.98 ** 2)
     assert split["enable"] == pytest.approx(sizer.capacitances(inputs, table, "ff_hot")["clk"] * 1.98 ** 2)
+
+
+#----------------------------------------------------------------------
+# Two-step tail
+#----------------------------------------------------------------------
+
+CONFIG_TWO_STEP = decks.ROOT / "specs" / "strongarm_sizer_two_step.toml"
+BASE_TWO_STEP = decks.ROOT / "sizes" / "strongarm_sa.base_two_step.toml"
+EXTREMES = ("ss_cold", "ff_hot")
+
+
+@pytest.fixture(scope="module")
+def two_step():
+    loaded = sizer.load_inputs(CONFIG_TWO_STEP, decks.ROOT)
+    sizer.prepare(loaded, decks.ROOT)
+    return loaded
+
+
+@pytest.fixture(scope="module")
+def probed(two_step, tmp_path_factory):
+    # one probed decision of the grid's base at each extreme corner
+    folder = tmp_path_factory.mktemp("two_step")
+    cell = runs.with_wiring(runs.split_fingers(runs.netlist(BASE_TWO_STEP, folder / "netlist")), two_step.wiring)
+    found = {}
+    for corner in EXTREMES:
+        drop = abs(two_step.figures[corner].get("pfet_vth"))
+        found[corner] = split.split(folder / corner, two_step.corners[corner], cell, 0.005, 20e-15, lp_ln_drop_v=drop)
+    return found
+
+
+def base_hand(two_step, corner):
+    table = dict(sizes.load(BASE_TWO_STEP))
+    return table, sizer.hand(two_step, table, corner, two_step.corners[corner]["vdd"])
+
+
+def test_two_step_points_carry_the_base_delay_stage(two_step):
+    widths = {"tail": 0.5, "input": 4.0, "latch_n": 3.0, "precharge": 1.0, "inverter_p": 2.0}
+    table = sizer.sizes_of(two_step, widths, 0.3, True)
+    base = sizes.load(BASE_TWO_STEP)
+    for role in sizes.TWO_STEP_ROLES:
+        assert table[role] == base[role]
+    assert table["tail"]["w"] == 0.5 and sizes.topology_of(table)["tail"] == "two_step"
+
+
+def test_area_counts_the_strong_tail_and_the_delay_stage_once(two_step):
+    entry = {"model": "nfet_01v8", "w": 1.5, "l": 0.15, "nf": 1}
+    single = (1.5 + 0.58) * (0.15 + 0.64)
+    assert sizer.area(two_step, {"tail_strong": entry}) == pytest.approx(single)
+    assert sizer.area(two_step, {"delay_n1": entry}) == pytest.approx(single)
+    assert sizer.area(two_step, {"latch_n": entry}) == pytest.approx(2 * single)
+
+
+def test_two_step_hand_needs_the_delay_stage_wiring(inputs):
+    # the single-tail inputs carry no stand-in for clkb and clkd
+    with pytest.raises(sizer.SizerError, match="no wiring for clkb"):
+        sizer.hand(inputs, dict(sizes.load(BASE_TWO_STEP)), "tt", 1.8)
+
+
+@pytest.mark.parametrize("corner", EXTREMES)
+def test_delayed_enable_against_simulation(two_step, probed, corner):
+    # The hand edges, from the saturation currents, came out 0.74 to
+    # 1.22 of the probed run's at ss_cold, tt and ff_hot, so a factor of
+    # 2 either way leaves the band.
+    table, estimate = base_hand(two_step, corner)
+    rise, fall = sizer.delay_stage(table, two_step.figures[corner], estimate["node"], two_step.corners[corner]["vdd"])
+    assert 0.7 <= probed[corner]["clkd_rise_ps"] / (rise * 1e12) <= 1.6
+    assert 0.7 <= probed[corner]["clkd_fall_ps"] / (fall * 1e12) <= 1.6
+
+
+@pytest.mark.parametrize("corner", EXTREMES)
+def test_delayed_enable_is_off_at_the_first_edge(probed, corner):
+    # start-up: the DC solution with the enable low leaves clkd low
+    assert probed[corner]["clkd_start_v"] < 0.05
+
+
+@pytest.mark.parametrize("corner", EXTREMES)
+def test_two_step_integration_against_simulation(two_step, probed, corner):
+    # The hand integration ends when lp and ln have fallen by V_thp. It
+    # leaves out the enable's own edge and the further fall of p and q
+    # while lp and ln fall, and came out 0.47 (ss_cold) to 0.69
+    # (ff_hot) of the probed run; the band excludes half and twice that.
+    _, estimate = base_hand(two_step, corner)
+    ratio = estimate["delay_split"]["integration"] * 1e12 / probed[corner]["integration_ps"]
+    assert 0.36 <= ratio <= 0.92
+
+
+def test_delay_stage_energy_against_the_probe(two_step, probed):
+    # clkb from vdd through the first inverter, clkd from the enable
+    # through the second
+    _, estimate = base_hand(two_step, "ff_hot")
+    found = probed["ff_hot"]
+    assert estimate["energy_split"]["delay_stage"] * 1e15 == pytest.approx(
+        found["delay_stage_fj"] + found["delay_stage_enable_fj"], rel=0.25)
+
+
+def test_strong_tail_crowbar_against_the_probe(two_step, probed):
+    # The probe's charge through the tails in precharge also holds the
+    # weak tail's share, about 2 fJ on a single tail.
+    _, estimate = base_hand(two_step, "ff_hot")
+    assert estimate["energy_split"]["crowbar"] * 1e15 == pytest.approx(probed["ff_hot"]["tail_precharge_fj"], rel=0.35)

@@ -18,6 +18,7 @@ from . import tables
 GENERATOR = "zinlatch.devices"
 COLUMNS = ("corner", "name", "device", "quantity", "length", "vgs", "vds", "vsb", "value")
 INPUT_LENGTHS = (0.25, 0.3, 0.5)
+DELAY_LENGTHS = (0.15, 0.2, 0.25, 0.3)
 INPUT_VDS = 0.6
 INPUT_VSB = 0.3
 SHORT = 0.15
@@ -48,6 +49,13 @@ def points(vdd, common_mode):
         ("precharge_gon",  "pfet_01v8", "gds", SHORT, vdd,      0.045, 0.0),
         ("inverter_p_id",  "pfet_01v8", "id",  SHORT, vdd,      half,  0.0),
     ]
+    for length in DELAY_LENGTHS:
+        found += [
+            ("delay_n_id",   "nfet_01v8", "id",  length, vdd,  half, 0.0),
+            ("delay_p_id",   "pfet_01v8", "id",  length, vdd,  half, 0.0),
+            ("delay_n_cgg",  "nfet_01v8", "cgg", length, half, half, 0.0),
+            ("delay_p_cgg",  "pfet_01v8", "cgg", length, half, half, 0.0),
+        ]
     for length in INPUT_LENGTHS:
         found += [
             ("input_cdd",    "nfet_01v8", "cdd", length, common_mode - 0.4, 0.9, INPUT_VSB),

@@ -56,7 +56,23 @@ def load_grid(path):
             raise ReferralError(f"{path}: {key} must be rising widths of at least 0.42 um")
     if not isinstance(table["precharge_pq_w"], (int, float)) or table["precharge_pq_w"] < 0.42:
         raise ReferralError(f"{path}: precharge_pq_w must be a width of at least 0.42 um")
+    topologies = table.setdefault("topologies", ["pq", "nopq"])
+    if not isinstance(topologies, list) or not topologies or not set(topologies) <= {"pq", "nopq"} \
+            or len(set(topologies)) != len(topologies):
+        raise ReferralError(f"{path}: topologies must list pq, nopq or both")
+    standin = table.setdefault("wiring_standin", {})
+    if not isinstance(standin, dict) or any(isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0
+                                            for value in standin.values()):
+        raise ReferralError(f"{path}: [wiring_standin] must give a capacitance of at least 0 fF for each net")
     return table
+
+
+def wiring_with_standin(wiring, grid, path="grid"):
+    """The extracted wiring table with the grid's stand-ins for nets that no layout has drawn yet."""
+    overlap = set(wiring) & set(grid["wiring_standin"])
+    if overlap:
+        raise ReferralError(f"{path}: [wiring_standin] gives {sorted(overlap)[0]!r}, which the wiring table already has")
+    return dict(wiring) | {net: float(value) for net, value in grid["wiring_standin"].items()}
 
 
 def variant(base_text, tail_w, latch_w, pq, precharge_w=None, input_w=None, inverter_w=None, pq_width=None):
@@ -176,8 +192,8 @@ def jobs_list(grid, base_text, corners):
     centre = grid["centre"]
     base = tomllib.loads(base_text)
     base_input, base_precharge, base_inverter = base["input"]["w"], base["precharge"]["w"], base["inverter_p"]["w"]
-    for pq in (True, False):
-        topology = "pq" if pq else "nopq"
+    for topology in grid["topologies"]:
+        pq = topology == "pq"
         for input_w in (grid["input_w"] if pq else [base_input]):
             for tail_w in grid["tail_w"]:
                 for latch_w in grid["latch_w"]:
@@ -199,6 +215,8 @@ def jobs_list(grid, base_text, corners):
 
     # The latch factor moves with the lp/ln precharge and the output
     # inverter too, so each is swept alone about the centre.
+    if "pq" not in grid["topologies"]:
+        return work
     sweeps = [(width, base_inverter) for width in grid["precharge_w"] if not math.isclose(width, base_precharge)]
     sweeps += [(base_precharge, width) for width in grid["inverter_w"] if not math.isclose(width, base_inverter)]
     for precharge_w, inverter_w in sweeps:
@@ -219,7 +237,7 @@ def run_grid(grid_path, spec_path, wiring_path, folder, jobs=None):
         base_text = base_path.read_text()
     except FileNotFoundError:
         raise ReferralError(f"{grid_path}: base {base_path} does not exist") from None
-    wiring = wiring_table.read(wiring_path)
+    wiring = wiring_with_standin(wiring_table.read(wiring_path), grid, grid_path)
     work = jobs_list(grid, base_text, spec.corners)
     jobs = jobs or len(os.sched_getaffinity(0))
 

@@ -87,6 +87,7 @@ def load_inputs(config_path, root="."):
         fits = mismatch.read(root / config["mismatch"])
         wiring = wiring_table.read(root / config["wiring"])
         grid = referral.load_grid(root / config["grid"])
+        wiring = referral.wiring_with_standin(wiring, grid, config["grid"])
         base = sizing.load(Path(root / config["grid"]).parent / grid["base"])
         factors = referral.read(root / config["referral"])
     except (specification.SpecError, device_data.DevicesError, mismatch.MismatchError, wiring_table.WiringError,
@@ -125,6 +126,9 @@ def sizes_of(inputs, widths, input_length, pq):
     }
     if pq:
         table["precharge_pq"] = {"model": "pfet_01v8", "w": inputs.grid["precharge_pq_w"], "l": 0.15, "nf": 1}
+    if "tail_strong" in inputs.base:
+        table["tail"]["l"] = inputs.base["tail"]["l"]
+        table |= {role: dict(inputs.base[role]) for role in sizing.TWO_STEP_ROLES}
     return table
 
 
@@ -149,7 +153,55 @@ def capacitances(inputs, table, corner):
         + wire["tail"]
     node_out = width["inverter_p"] * figures.get("pfet_cdd") + width["inverter_n"] * figures.get("nfet_cdd") + wire["outp"]
     node_clk = width["tail"] * figures.get("nfet_cgg") + 2 * (width["precharge"] + pq) * figures.get("pfet_cgg") + wire["clk"]
-    return {"p": node_p, "l": node_l, "tail": node_tail, "out": node_out, "clk": node_clk}
+    nodes = {"p": node_p, "l": node_l, "tail": node_tail, "out": node_out, "clk": node_clk}
+    if "tail_strong" in table:
+        nodes |= delay_stage_capacitances(table, figures, wire)
+    return nodes
+
+
+def delay_stage_capacitances(table, figures, wire):
+    """The two-step tail's loads: the strong tail's drain on the tail node, the first inverter's gates
+    on the enable, and the chain's own nodes clkb and clkd."""
+    for net in ("clkb", "clkd"):
+        if net not in wire:
+            raise SizerError(f"no wiring for {net}: give it in the grid's [wiring_standin] until a layout is extracted")
+
+    def gate(role):
+        entry = table[role]
+        kind = "n" if entry["model"] == "nfet_01v8" else "p"
+        return entry["w"] * figures.get(f"delay_{kind}_cgg", entry["l"])
+
+    def drain(role):
+        entry = table[role]
+        return entry["w"] * figures.get("nfet_cdd" if entry["model"] == "nfet_01v8" else "pfet_cdd")
+
+    return {
+        "tail_strong": table["tail_strong"]["w"] * figures.get("tail_cdd"),
+        "clk_delay": gate("delay_p1") + gate("delay_n1"),
+        "clkb": gate("delay_p2") + gate("delay_n2") + drain("delay_p1") + drain("delay_n1") + wire["clkb"],
+        "clkd": table["tail_strong"]["w"] * figures.get("nfet_cgg") + drain("delay_p2") + drain("delay_n2") + wire["clkd"],
+    }
+
+
+def delay_stage(table, figures, node, vdd):
+    """Rise and fall times of clkd from the enable's edges.
+
+    Each inverter charges its output to vdd / 2 with the saturation current of the device that
+    drives that edge. The second inverter starts only halfway through the first one's ramp, whose
+    full swing takes twice that time, so the first stage counts twice.
+    """
+
+    def current(role):
+        entry = table[role]
+        kind = "n" if entry["model"] == "nfet_01v8" else "p"
+        return entry["w"] * figures.get(f"delay_{kind}_id", entry["l"])
+
+    def stage(net, role):
+        return node[net] * vdd / 2 / current(role)
+
+    rise = 2 * stage("clkb", "delay_n1") + stage("clkd", "delay_p2")
+    fall = 2 * stage("clkb", "delay_p1") + stage("clkd", "delay_n2")
+    return rise, fall
 
 
 def hand(inputs, table, corner, start_v):
@@ -165,7 +217,7 @@ def hand(inputs, table, corner, start_v):
     width = {role: entry["w"] for role, entry in table.items()}
     input_length = table["input"]["l"]
 
-    # integration
+    # integration, on the weak tail alone until clkd rises where the tail has two steps
     tail_current = width["tail"] * figures.get("tail_id")
     gm_id = figures.input_gm_id(input_length, tail_current / 2 / width["input"])
     threshold_n = figures.get("nfet_vth")
@@ -174,6 +226,12 @@ def hand(inputs, table, corner, start_v):
     integrated = drop_pq + threshold_p * node["l"] / node["p"]
     gain = gm_id * integrated
     integration = node["p"] * integrated / (tail_current / 2)
+    two_step = "tail_strong" in table
+    if two_step:
+        rise, fall = delay_stage(table, figures, node, vdd)
+        strong_current = width["tail_strong"] * figures.get("tail_id")
+        if integration > rise:
+            integration = rise + (node["p"] * integrated - tail_current / 2 * rise) / ((tail_current + strong_current) / 2)
 
     # regeneration and output
     gm_latch = width["latch_n"] * figures.get("latch_n_gm") + width["latch_p"] * figures.get("latch_p_gm")
@@ -191,24 +249,38 @@ def hand(inputs, table, corner, start_v):
         "tail":       (node["tail"] * max(common_mode - threshold_n, 0.0) + channel) * vdd,
         "enable":     node["clk"] * vdd ** 2,
     }
+    if two_step:
+        # The chain's nodes swing fully once a period. The strong tail
+        # lets go only as clkd falls, so until clkd is below a threshold
+        # the precharge switches drive current through it; that current
+        # falls from the lesser of the two saturation currents to zero.
+        switches = 2 * (width["precharge"] + width.get("precharge_pq", 0.0)) * figures.get("inverter_p_id")
+        conducting = fall * (1 - threshold_n / vdd)
+        energy["enable"] += node["clk_delay"] * vdd ** 2
+        energy["delay_stage"] = (node["clkb"] + node["clkd"]) * vdd ** 2
+        energy["crowbar"] = min(switches, strong_current) * conducting / 2 * vdd
     return {
         "gm_id": gm_id, "gain": gain,
         "plan_factor": 1 / (gm_id * threshold_n),
         "delay": integration + regeneration + output,
-        "delay_split": {"integration": integration, "regeneration": regeneration, "output": output},
+        "delay_split": {"integration": integration, "regeneration": regeneration, "output": output}
+        | ({"delay_stage_rise": rise, "delay_stage_fall": fall} if two_step else {}),
         "energy": sum(energy.values()), "energy_split": energy,
         "reset_tau": node["l"] / (width["precharge"] * figures.get("precharge_gon")),
         "node": node,
     }
 
 
+SINGLE_ROLES = ("tail", *sizing.TWO_STEP_ROLES)
+
+
 def area(inputs, table):
-    """Sum of finger footprints; every role but the tail is a pair."""
+    """Sum of finger footprints; every role but the tails and the delay stage is a pair."""
     settings = inputs.config["area"]
     footprint = 0.0
     for role, entry in table.items():
         finger = (entry["w"] / entry["nf"] + settings["diffusion_um"]) * (entry["l"] + settings["gate_pitch_um"])
-        footprint += (1 if role == "tail" else 2) * entry["nf"] * finger
+        footprint += (1 if role in SINGLE_ROLES else 2) * entry["nf"] * finger
     return footprint
 
 
@@ -742,11 +814,11 @@ def predicted_table(point, inputs, simulated):
     return values
 
 
-def toml_text(point, inputs, predicted, source="", header=True):
+def toml_text(point, inputs, predicted, source="", header=True, name="strongarm_sa.sized.toml", rebuild="make size"):
     lines = []
     if header:
-        lines += ["#" + "-" * 70, "# strongarm_sa.sized.toml   device sizes written by the sizer", "#" + "-" * 70,
-                  f"# generated by {GENERATOR} from {source}; rebuild with 'make size', never edit",
+        lines += ["#" + "-" * 70, f"# {name}   device sizes written by the sizer", "#" + "-" * 70,
+                  f"# generated by {GENERATOR} from {source}; rebuild with '{rebuild}', never edit",
                   f"# scipy {scipy.__version__}, SLSQP status {point.status} ({point.message})", ""]
     lines += ['cell = "strongarm_sa"', f'generator = "{GENERATOR}"', "", *sizing.role_lines(point.figures["sizes"])]
     if predicted:
@@ -779,14 +851,18 @@ def main(argv=None):
     parser.add_argument("--out", default="sizes/strongarm_sa.sized.toml")
     parser.add_argument("--pq", choices=("kept", "dropped"), default="dropped")
     parser.add_argument("--sigma", type=float, help="offset goal in mV, in place of the sizer file's")
+    parser.add_argument("--area", type=float, help="area goal in um2, in place of the sizer file's")
     parser.add_argument("--no-check", action="store_true", help="write without the simulation at the final point")
     parser.add_argument("--best", action="store_true",
                         help="where the offset goal is out of reach, write the least-energy point within 2 %% of the "
                              "best sigma, marked as missing the goal")
     parser.add_argument("--work", default="build/sizer")
+    parser.add_argument("--rebuild", default="make size", help="the command that the written file names for its rebuild")
     arguments = parser.parse_args(argv)
     try:
         inputs = load_inputs(arguments.config)
+        if arguments.area is not None:
+            inputs.config["goals"]["area_um2"] = arguments.area
         prepare(inputs)
         missed_goal, delay_local, rounds = None, {}, []
         pq = arguments.pq == "kept"
@@ -826,6 +902,8 @@ def main(argv=None):
     source = f"{arguments.config} with the p/q precharge {arguments.pq}"
     if arguments.sigma is not None:
         source += f" and a sigma goal of {arguments.sigma:g} mV"
+    if arguments.area is not None:
+        source += f" and an area goal of {arguments.area:g} um2"
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     predicted = predicted_table(point, inputs, simulated)
     predicted["goals_met"] = "no" if missed_goal else "yes"
@@ -834,7 +912,8 @@ def main(argv=None):
     if missed_goal:
         predicted["missed"] = missed_goal
         source += ", offset goal out of reach"
-    Path(arguments.out).write_text(toml_text(point, inputs, predicted, source))
+    Path(arguments.out).write_text(toml_text(point, inputs, predicted, source, name=Path(arguments.out).name,
+                                             rebuild=arguments.rebuild))
     print(f"wrote {arguments.out}")
     return 0
 
