@@ -1,7 +1,7 @@
 Design review findings of strongarm_sa
 ======================================
 
-Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, a review of the revised plan gave the findings T1 to T5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, a review of the revised plan gave the findings T1 to T5. The circuit changes of attempts 2 and 3 added the failing cases U1 to U6. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 1 First review
 --------------
@@ -141,3 +141,42 @@ The findings of the review of the revised plan are listed in the following table
      - Referral factors cached once go stale when the tail or latch moves, and factors simulated inside SLSQP give useless gradients.
      - Factors are simulated on a grid over the tail, NMOS latch and input widths, with the ``lp``/``ln`` precharge and the inverter PMOS swept alone, committed under ``data/`` and interpolated. They are simulated again at the final point, and a difference over 10 % fails the sizer. The first grid, over the tail and latch only, missed by 14 to 17 % at the sizer's points, which is why the input width and the two sweeps were added.
      - ``tests/test_sizer.py``: the interpolated NMOS latch factor against a fresh simulation at tail 1.2 um, latch 2.5 um and input 4 um, none of them grid values, within 10 %, and a lookup just outside the grid on each axis fails. The sizer's own check at its final point (feasibility page, section 4).
+
+4 Cases of the new devices
+--------------------------
+
+Attempt 2 of the feasibility page adds a strong tail on an enable that two inverters inside the cell delay, and attempt 3 adds switches between ``p``, ``q`` and the input drains. Neither is kept in the block's point, but both are written by ``zinlatch.writer`` and sized or run by the tool, so the failing cases that they bring are recorded here. The runs are those of the feasibility page, sections 7 and 8, and the probed runs of the two-step grid's base, ``python3 -m zinlatch.split sizes/strongarm_sa.base_two_step.toml --grid specs/strongarm_grid_two_step.toml --corner CORNER --lp-ln-drop V``, with V the corner's PMOS threshold from the device figures (0.927 V at ss_cold, 0.728 V at tt, 0.436 V at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - State
+     - Covered by
+   * - U1
+     - Start-up of the delayed enable. If ``clkd`` came up high while the enable is low, the strong tail would conduct through the first precharge and the first evaluation would have no weak phase.
+     - Held by construction. The second inverter's pull-up hangs from ``clk``, so ``clkd`` cannot rise while the enable is low, and the DC solution with the enable low has ``clkd`` at ground. Every bench decides only after two conditioning periods.
+     - ``tests/test_sizer.py``: ``clkd`` is below 0.05 V at the start of a probed run at ss_cold and at ff_hot (0.00 V at both).
+   * - U2
+     - A decision shortened at ff_hot. The delay stage is fastest at ff_hot, so the strong tail joins before the integration has ended and the NMOS latch factor rises there.
+     - Measured, not fixed. On the grid's base ``clkd`` rises 98 ps after the enable at ff_hot against an integration of 145 ps, and 206 ps at ss_cold against 396 ps. The grid's centre gives a latch factor of 0.50 at ff_hot against 0.42 at tt and 0.38 at ss_cold. The sizer takes the factor at every offset corner from the grid, so ff_hot binds the offset of attempt 2.
+     - ``data/referral_two_step_strongarm_sa.csv``, ``tests/test_sizer.py`` (hand edges and integration against the probed run at ss_cold and ff_hot), and the simulated factors and sigma of attempt 2 at ff_hot (feasibility page, section 7).
+   * - U3
+     - The strong tail conducts into precharge. ``clkd`` falls 67 ps (ff_hot) to 171 ps (ss_cold) after the enable, and until then the precharge switches drive current to ground through it.
+     - Measured and counted. The probed split of the grid's base gives 18 to 20 fJ through the tails in precharge, against about 2 fJ with one tail, and the sizer's energy counts it.
+     - ``tests/test_sizer.py``: the hand crowbar term against the probed run at ff_hot, and the delay stage's own charge against its probes.
+   * - U4
+     - The delay stage's nets are not drawn, so its delay and energy rest on 1 fF stand-ins on ``clkb`` and ``clkd``.
+     - Open for any layout of this topology. The stand-ins are stated once, in ``specs/strongarm_grid_two_step.toml``, and the sizer refuses a two-step point without them.
+     - ``tests/test_sizer.py`` (a two-step table without the stand-ins fails). The block's point has one tail, so nothing of this kind is drawn.
+   * - U5
+     - Without ``p``/``q`` switches the two-step tail's history misses. The two-step study's best point, reproduced on the project's benches, leaves -3.3 mV at both ff corners.
+     - Held: attempt 2 keeps the ``p``/``q`` switches.
+     - ``doc/feasibility/strongarm_sa.study_q01.rst``, feasibility page, section 7.1.
+   * - U6
+     - Input drains cut off from ``p`` and ``q`` in precharge start each evaluation at ground, so the input pair begins in triode with no drain voltage and the integration gain collapses.
+     - Measured: attempt 3 fails on this and is not kept.
+     - Feasibility page, section 8, and ``doc/feasibility/strongarm_sa.attempt3_isolation.rst``.
+

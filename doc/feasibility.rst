@@ -1,7 +1,7 @@
 Feasibility of strongarm_sa
 ===========================
 
-The sizer, ``zinlatch.sizer``, sizes the StrongARM amplifier from hand equations whose device figures come from the project's gm/ID tables, whose offset comes from the project's per-finger mismatch fit, and whose referral factors, delay and energy are held to schematic simulations on a grid. It then refines the point with SLSQP, meets delay, history and offset, and minimises energy. This page gives the sizer's method, its point, the front that it finds and the first of the three recorded attempts of the plan. Every figure names the run that made it. All runs are schematic runs with the wiring of the last extraction added as grounded capacitors in the testbench, and with every finger written as its own device with its own mismatch draw, as extraction writes it.
+The sizer, ``zinlatch.sizer``, sizes the StrongARM amplifier from hand equations whose device figures come from the project's gm/ID tables, whose offset comes from the project's per-finger mismatch fit, and whose referral factors, delay and energy are held to schematic simulations on a grid. It then refines the point with SLSQP, meets delay, history and offset, and minimises energy. This page gives the sizer's method, its point, the front that it finds, the three recorded attempts of the plan and the point that the block carries, with the rows that the attempts leave out of reach. Every figure names the run that made it. All runs are schematic runs with the wiring of the last extraction added as grounded capacitors in the testbench, and with every finger written as its own device with its own mismatch draw, as extraction writes it.
 
 1 Method
 --------
@@ -17,8 +17,8 @@ The sizer reads the files listed in the following table. Each is committed and e
    * - File
      - Contents
      - Made by
-   * - ``specs/strongarm_sizer.toml``
-     - Goals, bounds and fixed sizes of the sizer
+   * - ``specs/strongarm_sizer.toml``, ``specs/strongarm_sizer_two_step.toml``
+     - Goals, bounds and fixed sizes of the sizer, for one tail and for the two-step tail
      - Written by hand
    * - ``data/devices_strongarm_sa.csv``
      - Device figures per um at fixed biases, and the input device's current and gm along VGS, at each corner
@@ -32,8 +32,11 @@ The sizer reads the files listed in the following table. Each is committed and e
    * - ``data/referral_strongarm_sa.csv``
      - Simulated referral factors, delay, energy, start level of ``p`` and ``q`` and history on the grid
      - ``make referral``, from ``specs/strongarm_grid.toml`` and ``sizes/strongarm_sa.base.toml``
+   * - ``data/referral_two_step_strongarm_sa.csv``
+     - The same for the two-step tail
+     - ``make referral-two-step``, from ``specs/strongarm_grid_two_step.toml`` and ``sizes/strongarm_sa.base_two_step.toml``
 
-The wiring table gives 2.76 fF on ``p``, 2.77 fF on ``q``, 3.40 fF on ``lp`` and ``ln``, 3.00 fF on ``tail`` and 3.63 fF on ``clk``, from the extracted first cut of ``signoff run``.
+The wiring table gives 2.76 fF on ``p``, 2.77 fF on ``q``, 3.40 fF on ``lp`` and ``ln``, 3.00 fF on ``tail`` and 3.63 fF on ``clk``, from the extracted first cut of ``signoff run``. The device figures hold, besides the figures of the hand equations, the saturation current and gate capacitance of each device kind at 0.15, 0.2, 0.25 and 0.3 um, for the delay stage of section 1.5.
 
 1.2 Hand equations
 ~~~~~~~~~~~~~~~~~~
@@ -53,6 +56,16 @@ The grid varies the tail (0.7, 1.0 and 1.5 um), the NMOS latch (2, 3 and 4 um, o
 SLSQP starts from the hand solution (the grid's centre with the input pair sized to half the offset variance), keeps 0.5 % of margin on every goal, and minimises the ff_hot energy. The goals are a delay of 450 ps at ss_cold and ss_hot, an offset sigma of 7.5 mV at tt, ss_cold and ff_hot, the area estimate of 92 um2, and the history rule of section 3. The widths then go to the 10 nm grid, trying every rounding of each width down or up and keeping the least energy that still meets every goal. The sizer reads SLSQP's exit status, and where no point meets every goal it names each missed goal with its figure and the best sigma that the other goals allow.
 
 At the final point the sizer simulates the input and NMOS latch factors at the offset corners, the delay at ss_cold and ss_hot and the history at both ss corners. A factor more than 10 % from the interpolated value fails the sizer. A delay over the goal scales the delay of that corner by the simulated over the predicted figure and sizes again, for three rounds at most, after which a miss fails the sizer.
+
+1.5 Two-step tail
+~~~~~~~~~~~~~~~~~
+
+Attempt 2 adds a strong tail beside the tail on the enable, which becomes the weak tail. The strong tail's gate, ``clkd``, comes from two inverters inside the cell: the first turns the enable into ``clkb``, and the second, whose pull-up hangs from ``clk``, turns ``clkb`` into ``clkd``. The writer emits the five devices where the sizes file's ``[topology]`` has ``tail = "two_step"``. The delay stage's edges are each inverter's output capacitance charged to vdd / 2 with the saturation current of the device that drives the edge, and the first inverter counts twice, because the second starts halfway through the first one's ramp. The integration runs on the weak tail's current until ``clkd`` has risen and on both tails after. The energy adds the swing of ``clkb`` and ``clkd`` and the charge that the precharge switches drive through the strong tail until ``clkd`` has fallen below a threshold, a current that falls from the lesser of the two saturation currents to zero. The grid of ``specs/strongarm_grid_two_step.toml`` varies the weak tail (0.42, 0.6 and 0.84 um), the NMOS latch and the input pair (3, 4.5 and 6 um) about ``sizes/strongarm_sa.base_two_step.toml``, with the ``p``/``q`` switches, and holds the strong tail at 1.5/0.15 and the delay stage at its base sizes. The nets ``clkb`` and ``clkd`` are not drawn, so each carries a 1 fF stand-in, stated in the grid file, as in the two-step study.
+
+1.6 Energy split
+~~~~~~~~~~~~~~~~
+
+``zinlatch.split`` runs the decision bench once at 5 mV with a zero-volt source on each group of devices (the precharge switches of ``lp``/``ln`` and of ``p``/``q``, the PMOS latch, the inverter PMOS, the delay stage's pull-ups, the drains of the input pair, the sources of the NMOS latch and the drains of the tails) and books each coulomb over the bench's window on the node that it charges in precharge. ``lp``/``ln`` is what their switches deliver in precharge less what flows on through the NMOS latch, ``p``/``q`` what arrives through their own switches and the latch less what flows on into the input pair, and the tail node and input channels what enters the input drains in precharge less what leaves through the tails. Regeneration is the PMOS latch's charge and the precharge switches' charge while the enable is high. The load is 20 fF times vdd squared, and the inverters are their PMOS charge less the load. The enable is the bench's own enable energy. The parts add up to the bench's energy of the same run to 0.01 fJ, and ``tests/test_split.py`` holds the total against a second, unprobed run of the decision bench within 0.5 %.
 
 2 First cut
 -----------
@@ -132,7 +145,7 @@ Without the switches the history does not fall with the precharge's strength. It
 
 The goals that bind are the offset at ff_hot, the delay at ss_hot and the area estimate (91.4 um2 against 92). The first round's point simulated to 465 ps at ss_hot, the second to 452 ps, and the third met every goal with delay scales of 1.060 (ss_cold) and 1.044 (ss_hot).
 
-The predicted figures are listed beside the simulated ones in the following table. The prediction is the sizer's, from ``sizes/strongarm_sa.sized.toml``. The simulation is ``make feasibility SIZES=sizes/strongarm_sa.sized.toml`` (generated page ``doc/feasibility/strongarm_sa.sized.rst``), 40 samples on seeds 1 to 40 and 40 on seeds 101 to 140 at each corner.
+The predicted figures are listed beside the simulated ones in the following table. The prediction is the sizer's, from ``sizes/strongarm_sa.sized.toml``. The simulation is ``make feasibility SIZES=sizes/strongarm_sa.sized.toml`` (generated page ``doc/feasibility/strongarm_sa.sized.rst``), 40 samples on seeds 1 to 40 and 40 on seeds 101 to 140 at each corner, run again with the attempts of sections 7 and 8. The first run of the same sizes, with the sizer's issue, gave sigmas that differ from these by at most 0.02 mV.
 
 .. list-table::
    :header-rows: 1
@@ -146,43 +159,43 @@ The predicted figures are listed beside the simulated ones in the following tabl
      - History (mV)
    * - tt
      - 8.54
-     - 9.16 / 8.69
+     - 9.15 / 8.68
      - 28.4 / 26.5
      - 285 / 296
      - 274 / 273
      - 0.00
    * - ss_cold
      - 8.06
-     - 8.56 / 8.30
+     - 8.55 / 8.29
      - 26.4 / 25.2
      - 417 / 417
      - 213 / 213
      - 0.00
    * - ss_hot
      - 8.84
-     - 9.66 / 9.01
+     - 9.64 / 9.00
      - 29.8 / 27.5
      - 448 / 448
      - 228 / 228
      - 0.00
    * - ff_cold
      - 8.14
-     - 8.68 / 8.35
+     - 8.67 / 8.34
      - 26.9 / 25.5
      - 205 / 211
      - 326 / 327
      - 0.00
    * - ff_hot
      - 9.28
-     - 10.06 / 9.31
+     - 10.05 / 9.31
      - 31.1 / 28.6
      - 228 / 243
      - 362 / 377
      - 0.00
 
-The sizer's predictions hold offset within 8 % (it predicts low at every corner), delay within 7 % and energy within 4 %, all inside the 30 % of the plan. The hand equations alone are further off. Without the grid's correction, the hand delay at ss_hot is 304 ps against 448 ps simulated (32 % low), the hand energy at ff_hot 342 fJ against 377 fJ (9 % low), and the plan's hand estimate of the latch factor, 1 / ((gm/ID) V_thn), is 0.15 to 0.25 against 0.49 to 0.63 simulated. These two misses of the hand form stand under ``zinlatch:predict``.
+The sizer's predictions hold offset within 10 % (it predicts low at every corner), delay within 7 % and energy within 4 %, all inside the 30 % of the plan. The hand equations alone are further off. Without the grid's correction, the hand delay at ss_hot is 304 ps against 448 ps simulated (32 % low), the hand energy at ff_hot 342 fJ against 377 fJ (9 % low), and the plan's hand estimate of the latch factor, 1 / ((gm/ID) V_thn), is 0.15 to 0.25 against 0.49 to 0.63 simulated. These two misses of the hand form stand under ``zinlatch:predict``.
 
-The point misses two rows on the schematic already. abs(mean) + 3 sigma reaches 31.1 mV at ff_hot on seeds 1 to 40, against 30 mV, and the energy is 377 fJ against 200 fJ. Extraction will add to both. The hand split of the energy at ff_hot is 78 fJ for the load, 94 fJ for the tail node and the input channels, 66 fJ for ``lp`` and ``ln``, 64 fJ for ``p`` and ``q``, 32 fJ for the enable and 9 fJ of inverter self-load (342 fJ, before the grid's scale of 1.06).
+The point misses two rows on the schematic already. abs(mean) + 3 sigma reaches 31.1 mV at ff_hot on seeds 1 to 40, against 30 mV, and the energy is 377 fJ against 200 fJ. Extraction will add to both. The hand split of the energy at ff_hot is 78 fJ for the load, 94 fJ for the tail node and the input channels, 66 fJ for ``lp`` and ``ln``, 64 fJ for ``p`` and ``q``, 32 fJ for the enable and 9 fJ of inverter self-load (342 fJ, before the grid's scale of 1.06). Section 9 holds it against a probed run.
 
 5 Front
 -------
@@ -285,50 +298,313 @@ The same point without the switches and with the ``lp``/``ln`` precharge at 0.9 
    * - tt
      - +0.00 / 0.03
      - -1.09 / 1.38
-     - 9.16 / 8.69
+     - 9.15 / 8.68
      - 9.38 / 8.78
      - 296 / 268
      - 273 / 250
    * - ss_cold
      - +0.00 / 0.03
      - +0.81 / 1.00
-     - 8.56 / 8.30
+     - 8.55 / 8.29
      - 9.43 / 8.71
      - 417 / 367
      - 213 / 189
    * - ss_hot
      - +0.00 / 0.03
      - +0.41 / 0.56
-     - 9.66 / 9.01
+     - 9.64 / 9.00
      - 10.91 / 9.81
      - 448 / 397
      - 228 / 207
    * - ff_cold
      - +0.00 / 0.03
      - -3.00 / 3.25
-     - 8.68 / 8.35
+     - 8.67 / 8.34
      - 8.80 / 8.43
      - 211 / 194
      - 327 / 303
    * - ff_hot
      - +0.00 / 0.03
      - -2.94 / 3.12
-     - 10.06 / 9.31
+     - 10.05 / 9.31
      - 9.84 / 9.24
      - 243 / 225
      - 377 / 360
 
-Without the switches the history misses the 1 mV goal at tt (-1.09 mV), ff_cold (-3.00 mV) and ff_hot (-2.94 mV) with nominal devices, and the worst sample reaches 3.25 mV. The sweep of section 3 was made at the grid's centre and at the ss corners only, and at this point and at the fast corners the cancellation does not hold. Dropping the switches saves 17 fJ at ff_hot and 51 ps at ss_hot, and does not lower sigma (10.91 against 9.66 mV at ss_hot on seeds 1 to 40).
+Without the switches the history misses the 1 mV goal at tt (-1.09 mV), ff_cold (-3.00 mV) and ff_hot (-2.94 mV) with nominal devices, and the worst sample reaches 3.25 mV. The sweep of section 3 was made at the grid's centre and at the ss corners only, and at this point and at the fast corners the cancellation does not hold. Dropping the switches saves 17 fJ at ff_hot and 51 ps at ss_hot, and does not lower sigma (10.91 against 9.64 mV at ss_hot on seeds 1 to 40).
 
-Attempt 1 therefore keeps the ``p``/``q`` switches. It holds delay and history at the five corners, but its offset sigma is 9.3 to 10.1 mV at ff_hot against the 7.5 mV that a 40-sample check needs, and its energy is 377 fJ against 200 fJ (180 fJ with the allowance for extraction). ``zinlatch:feasibility`` stays open, counting attempt 1 of 3.
+Attempt 1 therefore keeps the ``p``/``q`` switches. It holds delay and history at the five corners, but its offset sigma is 9.3 to 10.1 mV at ff_hot against the 7.5 mV that a 40-sample check needs, and its energy is 377 fJ against 200 fJ (180 fJ with the allowance for extraction). Its energy split is in section 9.
 
-7 What limits the point
------------------------
+7 Attempt 2: a two-step tail
+----------------------------
 
-The NMOS latch pair is the larger part of the offset at every corner of the sizer's point: its one 3.41 um finger has 11.2 mV of pair sigma, referred by 0.49 to 0.63, against 5.8 mV of the input pair referred by 1.0. A wider latch lowers its own sigma but loads ``lp`` and ``ln`` and costs delay at ss_hot. A weaker tail lowers its factor but costs delay too. The area estimate binds as well, at the first cut's drawn area. The energy is set by the load, the channel charge of a 4.61 um input pair that is refilled in every precharge, and ``p``, ``q``, ``lp`` and ``ln``, which swing the full supply. The two-step tail of attempt 2, which lowers the latch factor without the delay, is the next step.
+Attempt 2 keeps the input pair integrating on a weak tail and adds a strong tail once the delay stage of section 1.5 lets ``clkd`` rise, so that the NMOS latch's share of the offset, which settles early, is referred through the weak tail's higher integration gain while regeneration stays fast.
 
-8 Runs
-------
+7.1 The study's point on the project's benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two-step study's best point, q01, is written by hand from the study's text as ``sizes/strongarm_sa.study_q01.toml`` (no ``p``/``q`` switches, weak tail 0.42/0.15, strong tail 2.0/0.15, the study's fast delay stage with its last pull-up on ``clk``, input 4.0/0.4 in two fingers, NMOS latch 3.0/0.15, inverter PMOS 1.5) and run with the study's wiring stand-ins (``specs/wiring_study.csv``: 2 fF on ``p``, ``q``, ``lp`` and ``ln``, 2.5 fF on ``clk``, and 1 fF on ``clkb`` and ``clkd``) by ``python3 -m zinlatch.feasibility sizes/strongarm_sa.study_q01.toml --grid specs/strongarm_grid_two_step.toml --wiring specs/wiring_study.csv --sample-corners`` (generated page ``doc/feasibility/strongarm_sa.study_q01.rst``, nominal devices only). The study's figures and the project's are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Study
+     - Project's benches
+   * - Energy at ff_hot (fJ)
+     - 382
+     - 382.3
+   * - Delay at ss_cold / ss_hot (ps)
+     - 388 / 388
+     - 387.6 / 387.4
+   * - NMOS latch factor at tt / ff_hot / ss_cold
+     - 0.39 / 0.46 / 0.41
+     - 0.402 / 0.484 / 0.402
+   * - ``clkd`` after the enable at ff_hot (ps)
+     - 57
+     - 56.7
+   * - History, nominal devices (mV)
+     - 0.12 or less at tt, ff_hot, ss_cold and ss_hot
+     - -1.34 (tt), +0.16 (ss_cold), -0.03 (ss_hot), -3.34 (ff_cold), -3.28 (ff_hot)
+
+The project's benches reproduce the study's energy, delay, factors and delay-stage edge within 5 %. They do not reproduce its history. The project's offset bench steps the input during the second precharge (finding T1), and without the ``p``/``q`` switches the point remembers the last period by 3.3 mV at both ff corners, as attempt 1 did without them (section 6). Attempt 2 therefore keeps the ``p``/``q`` switches. The energy split of q01 is in section 9.
+
+7.2 The sizer's point with the p/q switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ``p``/``q`` switches, ``p`` and ``q`` start each evaluation at vdd and must fall by a threshold before the NMOS latch conducts, so the integration is longer than without them and the strong tail must wait longer. The delay stage of the grid's base therefore has 0.2 um turn-on devices, where the study's are 0.15 um long and two to 2.4 times as wide, and its strong tail is 1.5 um. On the grid's base at tt, ``clkd`` rises 130 ps after the enable, and the NMOS latch factor at the grid's centre is 0.42 at tt, 0.38 at ss_cold and 0.50 at ff_hot, against 0.55, 0.49 and 0.63 for one tail at attempt 1's point. The delay stage's sizes were chosen once for this grid and are not swept by it.
+
+``make size-two-step`` sizes the grid of ``make referral-two-step`` (``data/referral_two_step_strongarm_sa.csv``) with the goals and bounds of attempt 1, the weak tail taking the place of the tail. The sigma goal of 7.5 mV is out of reach: the least sigma that delay, history and area allow is 11.16 mV at ff_hot, so the sizer writes ``sizes/strongarm_sa.attempt2_two_step.toml`` at a goal of 11.38 mV. Its sizes are a weak tail of 0.59/0.15 um, input 3.14/0.3 in two fingers, NMOS latch 2.66/0.15, ``lp``/``ln`` precharge 0.42, ``p``/``q`` precharge 0.42 and inverter PMOS 2.12 um, with the strong tail and the delay stage of the base. The delay at both ss corners and the area estimate (91.5 um2) bind. The first round simulated to 456 ps at ss_cold, and the second met every goal.
+
+The predicted figures are listed beside the simulated ones of ``make feasibility SIZES=sizes/strongarm_sa.attempt2_two_step.toml GRID=specs/strongarm_grid_two_step.toml`` (generated page ``doc/feasibility/strongarm_sa.attempt2_two_step.rst``) in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma predicted (mV)
+     - Sigma, seeds 1-40 / 101-140 (mV)
+     - abs(mean) + 3 sigma, seeds 1-40 / 101-140 (mV)
+     - Delay predicted / simulated (ps)
+     - Energy predicted / simulated (fJ)
+     - NMOS latch factor predicted / simulated
+     - History (mV)
+   * - tt
+     - 10.45
+     - 11.22 / 10.90
+     - 34.8 / 33.1
+     - 299 / 302
+     - 277 / 280
+     - 0.545 / 0.525
+     - 0.00
+   * - ss_cold
+     - 9.95
+     - 10.45 / 10.39
+     - 32.3 / 31.4
+     - 449 / 447
+     - 220 / 219
+     - 0.488 / 0.464
+     - -0.22
+   * - ss_hot
+     - 10.72
+     - 11.65 / 11.17
+     - 36.0 / 34.0
+     - 449 / 447
+     - 233 / 234
+     - 
+     - -0.09
+   * - ff_cold
+     - 10.16
+     - 10.79 / 10.59
+     - 33.5 / 32.2
+     - 214 / 215
+     - 331 / 336
+     - 
+     - 0.00
+   * - ff_hot
+     - 11.31
+     - 12.45 / 11.77
+     - 38.6 / 36.1
+     - 239 / 241
+     - 384 / 389
+     - 0.636 / 0.619
+     - 0.00
+
+The predictions hold sigma within 11 % (low at every corner), delay within 1 % and energy within 2 %. The worst history of the 400 samples is 0.41 mV (ss_cold).
+
+Attempt 2 does not close the offset row, and it is worse than attempt 1 on every row that the sizer holds. The strong tail and the delay stage take 15.1 um2 of the 91.5 um2 area estimate, so the input pair and the NMOS latch shrink to 3.14 and 2.66 um from attempt 1's 4.61 and 3.41 um. To hold 450 ps at ss with the long integration of the ``p``/``q`` switches, the sizer keeps the weak tail at 0.59 um, where the simulated latch factor (0.46 to 0.62) is barely below that of one tail (0.49 to 0.63). Sigma rises to 10.4 to 12.5 mV, and the energy to 389 fJ at ff_hot, of which the delay stage draws 24 fJ and the strong tail 17 fJ in precharge. The two-step tail is not kept.
+
+8 Attempt 3: the input pair cut off in precharge
+------------------------------------------------
+
+At the block's point the tail node and the input pair's channels take 99 fJ of the 375 fJ that the probed run of section 9 draws at ff_hot and 5 mV. The charge comes back in every precharge, because the ``p``/``q`` switches hold ``p`` and ``q`` at vdd and the input pair, its gates at the bitlines, charges the tail node to a threshold below the bitlines and empties its channels. Attempt 3 puts an NMOS switch on the enable between each of ``p`` and ``q`` and its input drain (``[topology] input_isolation``, role ``isolation``). The switches open in precharge, so the input drains, the tail node and the channels keep the ground that the last decision left, and the channels stay formed.
+
+The hand estimate takes the sizer's tail-node and channel term at ff_hot, 94 fJ, less the two switches' gates on the enable, 2 x 2.0 um x 1.29 fF/um x 1.98 V squared = 20 fJ: about 74 fJ saved, which would bring attempt 1's 377 fJ to about 300 fJ. The switches sit in series with the drains of saturated input devices, as cascodes, so the hand estimate expects them to leave the offset as it was.
+
+``sizes/strongarm_sa.attempt3_isolation.toml`` is attempt 1's point with the switches at 2.0 um. The same file with 0.42 and 1.0 um switches was run first with nominal devices (``python3 -m zinlatch.feasibility FILE --sample-corners``), and the three widths gave the figures listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch width (um)
+     - Delay ss_cold / ss_hot (ps)
+     - Energy ff_hot (fJ)
+     - NMOS latch factor at tt
+   * - 0.42
+     - 1830 / 947 (ff_cold decides wrongly)
+     - 420
+     - 27.9
+   * - 1.0
+     - 787 / 662
+     - 376
+     - 14.2
+   * - 2.0
+     - 568 / 551
+     - 389
+     - 9.76
+
+``make feasibility SIZES=sizes/strongarm_sa.attempt3_isolation.toml`` (generated page ``doc/feasibility/strongarm_sa.attempt3_isolation.rst``) gives a sigma of 179 to 368 mV at the five corners (seeds 1 to 40: 257, 245, 202, 368 and 272 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot), and the energy split of section 9 shows the cut working and the saving lost: the tail node and channels draw -4 fJ in precharge, but the inverters beyond the load rise from 45 to 84 fJ, regeneration from 30 to 48 fJ, ``p`` and ``q`` from 26 to 46 fJ and the enable from 34 to 58 fJ, for 371 fJ in all.
+
+The hand estimate was wrong about the offset. At the enable edge the input drains, the tail node and the channels are all at ground with the gates near vdd, so the input pair starts in triode with no drain voltage, and ``p`` and ``q`` collapse into it through the switches before a difference has integrated. The integration gain falls by more than an order of magnitude, which refers the NMOS latch's offset by 8 to 28 instead of 0.49 to 0.63, and the slow decisions let ``lp`` and ``ln`` sag through the inverters' threshold, so the inverters' crowbar and the longer regeneration take back what the cut saves. The tail node's charge in precharge is what sets the input pair just below its threshold at the start of each integration, where its gm/ID is high, and the charge cannot be removed without the integration gain. Attempt 3 is not kept.
+
+9 The block's point
+-------------------
+
+The offset goal of 7.5 mV comes first after delay and history, and no attempt reaches it. The least sigma that the goals allow is 9.13 mV predicted with attempt 1 (10.05 / 9.31 mV simulated at ff_hot), 11.16 mV with attempt 2 (12.45 / 11.77 mV), and attempt 3 simulates to 179 mV or more. The block's point is therefore attempt 1's, ``sizes/strongarm_sa.sized.toml``, with one tail and the ``p``/``q`` switches. The point of section 10 that meets the offset row on the schematic needs 109 um2 of the area estimate, which the sizer holds at 92 um2, and is not taken. Its sizes, predictions and simulated figures are in section 4: delay 448 ps at ss_hot, history 0.00 mV at the five corners with nominal devices and at most 0.03 mV over the 400 samples, and sigma 8.55 to 10.05 mV on seeds 1 to 40 and 8.29 to 9.31 mV on seeds 101 to 140. The predictions hold sigma within 10 %, delay within 7 % and energy within 4 %. The layout of a later issue draws it.
+
+The energy split at ff_hot and 5 mV of each attempt, from the probed run of its feasibility page, is listed in the following table, with q01 of section 7.1 on the study's wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (fJ)
+     - Attempt 1, the block's point
+     - Attempt 2
+     - Attempt 3
+     - Study's q01
+   * - Load
+     - 78.4
+     - 78.4
+     - 78.4
+     - 78.4
+   * - Inverters beyond the load
+     - 45.2
+     - 51.4
+     - 83.5
+     - 37.7
+   * - ``lp`` and ``ln``
+     - 59.4
+     - 52.3
+     - 61.3
+     - 46.0
+   * - ``p`` and ``q``
+     - 26.1
+     - 26.1
+     - 46.2
+     - 10.6
+   * - Tail node and input channels
+     - 99.1
+     - 69.8
+     - -4.2
+     - 91.6
+   * - Through the tails in precharge
+     - 2.6
+     - 16.7
+     - 0.4
+     - 13.6
+   * - Regeneration
+     - 30.1
+     - 29.6
+     - 48.0
+     - 33.9
+   * - Delay stage from vdd
+     - 
+     - 12.3
+     - 
+     - 15.7
+   * - Enable (delay stage's share)
+     - 33.6
+     - 49.4 (12.1)
+     - 57.5
+     - 54.9 (12.2)
+   * - Total
+     - 374.6
+     - 386.0
+     - 371.2
+     - 382.3
+
+The study split q01 as 78.4, 37.2, 19.2, 32.5, 94.0, 13.9, 35.9, 15.7 and 54.9 fJ (12.2 fJ through the enable) in the same order. Every part agrees within 2.4 fJ but ``lp``/``ln`` and ``p``/``q``, which the two splits divide differently, the study counting the NMOS latch's channel with ``p`` and ``q``. Their sum (56.6 against 51.7 fJ) agrees within 10 %.
+
+The sizer's hand split of the block's point at ff_hot is listed against the probed run in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (fJ)
+     - Hand
+     - Probed
+   * - Load
+     - 78.4
+     - 78.4
+   * - Inverters beyond the load
+     - 8.6
+     - 45.2
+   * - ``lp`` and ``ln``
+     - 66.3
+     - 59.4
+   * - ``p`` and ``q``
+     - 63.6
+     - 26.1
+   * - Tail node and input channels
+     - 93.7
+     - 101.7, with the tail's share in precharge
+   * - Regeneration
+     - not modelled
+     - 30.1
+   * - Enable
+     - 31.6
+     - 33.6
+   * - Total
+     - 342.3
+     - 374.6
+
+The hand terms of the load, ``lp``/``ln``, the tail node with the channels and the enable are within 12 % of the probed run. The hand leaves out the regeneration current and the inverters' crowbar while ``lp`` and ``ln`` sag (together 67 fJ), and books 64 fJ on ``p`` and ``q`` where the run finds 26 fJ. With the ``p``/``q`` switches, ``p`` and ``q`` reach vdd ahead of ``lp`` and ``ln`` in precharge, and part of their charge flows on into ``lp`` and ``ln`` through the NMOS latch, where the split books it. The grid's scale of 1.06 corrects the total. The probed split is made for every attempt at its feasibility run; it is not a gated figure.
+
+10 Rows out of reach
+--------------------
+
+Two binding rows stay out of reach after the three attempts, and their pending rows say so.
+
+Offset. The quantity that sets the offset front is the gate area of the input pair and the NMOS latch that fits in the area goal, once delay and history are held. The sizer's best sigma at each area goal, from ``python3 -m zinlatch.sizer specs/strongarm_sizer.toml --pq kept --best --area AREA --no-check`` (predictions, one tail), is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Area goal (um2)
+     - Best sigma predicted (mV)
+     - Input / NMOS latch of the point written (um)
+   * - 92
+     - 9.13
+     - 4.61 / 3.41 (section 4)
+   * - 96
+     - 8.48
+     - 4.97 / 3.33
+   * - 100
+     - 8.02
+     - 5.50 / 3.47
+   * - 104
+     - 7.61
+     - 6.00 / 3.61
+   * - 110
+     - 7.46, within the goal
+     - 6.00 / 4.00
+
+The offset goal needs about 106 um2 of the area estimate, beyond the specification's 100 um2 row as well as the plan's 92 um2. ``make size-area`` writes the least-energy point within 7.5 mV at an area goal of 110 um2, ``sizes/strongarm_sa.area_110.toml`` (tail 0.97, input 6.00 and NMOS latch 4.00 um, both at the grid's ends, 109.3 um2, 407 fJ predicted at ff_hot), and ``make feasibility SIZES=sizes/strongarm_sa.area_110.toml`` (generated page ``doc/feasibility/strongarm_sa.area_110.rst``) measures it: sigma 6.46 to 7.92 mV on seeds 1 to 40 and 6.46 to 7.44 mV on seeds 101 to 140, the most at ff_hot, with abs(mean) + 3 sigma at most 24.5 mV, delay 449 ps at ss_hot, history 0.00 mV and 432 fJ at ff_hot (tail node and input channels 126.5 fJ of it). That point meets the offset row's 30 mV on the schematic, its simulated sigma at ff_hot 1.06 times the sizer's prediction (1.08 at the block's point), but its area estimate is 109.3 um2. With no area goal that binds (``--area 300``), the sizer's point reaches 7.47 mV predicted at ff_hot with 106.2 um2 and 400 fJ on one tail, and with 115.2 um2 and 447 fJ on the two-step tail (``specs/strongarm_sizer_two_step.toml``), so attempt 2 needs more area and energy than attempt 1 for the same offset. At the common mode of vdd - 25 mV the offset row and the area row cannot both be met on the area estimate, whose routing factor is fitted to the first cut's drawn outline, and the offset row is the one left open, because the plan holds the area estimate as a hard constraint. A denser drawing than the first cut's is the one way left to meet both.
+
+Energy. The quantity that sets the energy front is the charge of the load, the latch and integration nodes and the input pair's channels, which the amplifier fills and empties in every period. At the block's point the load (78 fJ), ``lp`` and ``ln`` (59 fJ), ``p`` and ``q`` (26 fJ) and the enable (34 fJ) already come to 198 fJ, before the tail node and the input channels (99 fJ, about 36 fJ per um2 of input gate), the regeneration (30 fJ) and the inverters (45 fJ). The channel term grows with the input gate area that the offset needs, attempt 3 shows that it cannot be cut without the integration gain, and attempt 2 adds 24 fJ of delay stage and 17 fJ through the strong tail. The energy row is therefore out of reach by 1.9 times at the block's point, 377 fJ against 200 fJ on the schematic before extraction.
+
+11 Runs
+-------
 
 The runs of this page and their cost on this machine (eight cores) are listed in the following table.
 
@@ -371,3 +647,32 @@ The runs of this page and their cost on this machine (eight cores) are listed in
      - 35 min 51 s
      - 194 min
      - nine sizer runs and nine feasibility runs
+   * - ``make tables`` and ``make devices``
+     - 10 min 17 s
+     - 26 min
+     - again, for the delay stage's figures; every earlier row of ``data/devices_strongarm_sa.csv`` came out unchanged
+   * - ``make referral-two-step``
+     - 23 min 21 s
+     - 169 min
+     - 180 points, eight jobs
+   * - ``make size-two-step``
+     - 2 min 11 s
+     - 6 min 25 s
+     - two rounds
+   * - ``make size-area``
+     - 2 min 13 s
+     - 5 min 24 s
+     - two rounds
+   * - ``make feasibility``, attempt 2, attempt 1 again and attempt 3
+     - 11 min, 9 min 33 s and 10 min 43 s
+     - not measured
+     - 423 runs each, eight jobs, wall from the files' times
+   * - ``make feasibility SIZES=sizes/strongarm_sa.area_110.toml``
+     - 8 min 33 s
+     - not measured
+     - 423 runs, eight jobs
+   * - q01 and the three isolation widths, nominal devices
+     - 2 min 43 s for q01
+     - not measured
+     - ``--sample-corners`` with no corner, three jobs each
+

@@ -21,8 +21,12 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make wiring` | Sums the wiring capacitance of each net of the cell extracted by the last `signoff run` into `data/wiring_strongarm_sa.csv` |
 | `make devices` | Takes the device figures of the sizer's hand equations from the tables into `data/devices_strongarm_sa.csv` |
 | `make referral` | Simulates the referral factors, delay, energy and history on the sizer's grid (`specs/strongarm_grid.toml`) into `data/referral_strongarm_sa.csv`, and decomposes the first cut into `data/decomposition_strongarm_sa.csv` |
+| `make referral-two-step` | The same on the grid of the two-step tail (`specs/strongarm_grid_two_step.toml`), into `data/referral_two_step_strongarm_sa.csv` |
 | `make size` | Runs the sizer (`specs/strongarm_sizer.toml`) and copies its point to `sizes/strongarm_sa.sized.toml` |
-| `make feasibility SIZES=FILE` | Runs the schematic of a sizes file with the wiring table at the five corners, 40 samples on signoff's seeds and 40 on seeds 101 to 140, into `build/feasibility/` |
+| `make size-two-step` | Sizes the two-step tail (`specs/strongarm_sizer_two_step.toml`) into `sizes/strongarm_sa.attempt2_two_step.toml` |
+| `make size-area` | Sizes the single tail with the area goal at 110 um2 into `sizes/strongarm_sa.area_110.toml`, to show what the offset goal costs in area |
+| `make feasibility SIZES=FILE [GRID=FILE] [WIRING=FILE]` | Runs the schematic of a sizes file with the wiring table (and a grid's stand-ins for undrawn nets) at the five corners, 40 samples on signoff's seeds and 40 on seeds 101 to 140, the referral factors at tt, ss_cold and ff_hot, and the energy split at ff_hot, into `build/feasibility/` |
+| `make split SIZES=FILE [GRID=FILE]` | Splits the decision bench's energy at ff_hot and 5 mV by where the charge goes, from one run with probes on the device groups |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
 
@@ -46,9 +50,9 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| `zinlatch/` | The Python package: spec file, device tables, mismatch fit, noise model, sizes and topology, schematic writer, wiring table, sizer and its grid runs, schematic runs, bench post-processing |
-| `specs/` | The spec file of the block, which names the locked limits file and holds the operating conditions, and the sizer's goals and grid |
-| `sizes/` | Device sizes of the block: the first cut that the layout draws, the sizer's point and the base of the sizer's grid |
+| `zinlatch/` | The Python package: spec file, device tables, mismatch fit, noise model, sizes and topology, schematic writer, wiring table, sizer and its grid runs, schematic runs, bench post-processing, energy split |
+| `specs/` | The spec file of the block, which names the locked limits file and holds the operating conditions, the sizer's goals and grids, and the two-step study's wiring stand-ins |
+| `sizes/` | Device sizes of the block: the first cut that the layout draws, the sizer's point, the attempts of the feasibility page and the bases of the sizer's grids |
 | `data/` | Small generated tables, each with a header naming its generator |
 | `xschem/` | Schematic and symbol (written by `zinlatch.writer`), and the testbenches in `xschem/tb/` |
 | `layout/` | The Magic script that draws the cell |
