@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "strongarm_sa.toml"
 
 
-def edited(tmp_path, old, new):
+def edited(tmp_path, old, new, source=SIZES):
     path = tmp_path / "sizes.toml"
-    text = SIZES.read_text()
+    text = source.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
     return path
@@ -163,14 +163,6 @@ def test_symbol_pins_follow_the_port_order():
 TWO_STEP = ROOT / "sizes" / "strongarm_sa.base_two_step.toml"
 
 
-def edited_two_step(tmp_path, old, new):
-    path = tmp_path / "two_step.toml"
-    text = TWO_STEP.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 def with_isolation(tmp_path, width="1.0"):
     text = SIZES.read_text().replace("pq_precharge = true", "pq_precharge = true\ninput_isolation = true", 1)
     path = tmp_path / "isolation.toml"
@@ -200,18 +192,18 @@ def test_two_step_schematic_holds_every_device():
 
 def test_two_step_without_a_delay_device_fails(tmp_path):
     with pytest.raises(sizes.SizesError, match=r"\[delay_n2\]"):
-        sizes.load(edited_two_step(tmp_path, "[delay_n2]", "[delay_nx]"))
+        sizes.load(edited(tmp_path, "[delay_n2]", "[delay_nx]", TWO_STEP))
 
 
 def test_delay_stage_in_a_single_tail_file_fails(tmp_path):
     with pytest.raises(sizes.SizesError, match=r'\[tail_strong\] is given but \[topology\] tail is not "two_step"'):
-        sizes.load(edited_two_step(tmp_path, 'tail         = "two_step"', ""))
+        sizes.load(edited(tmp_path, 'tail         = "two_step"', "", TWO_STEP))
 
 
 @pytest.mark.parametrize("value", ['"three_step"', "true", "2"])
 def test_unknown_tail_fails(tmp_path, value):
     with pytest.raises(sizes.SizesError, match="tail must be 'single' or 'two_step'"):
-        sizes.load(edited_two_step(tmp_path, 'tail         = "two_step"', f"tail = {value}"))
+        sizes.load(edited(tmp_path, 'tail         = "two_step"', f"tail = {value}", TWO_STEP))
 
 
 def test_role_lines_write_the_two_step_file_back(tmp_path):
