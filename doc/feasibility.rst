@@ -372,7 +372,7 @@ The project's benches reproduce the study's energy, delay, factors and delay-sta
 7.2 The sizer's point with the p/q switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the ``p``/``q`` switches, ``p`` and ``q`` start each evaluation at vdd and must fall by a threshold before the NMOS latch conducts, so the integration is longer than without them and the strong tail must wait longer. The delay stage of the grid's base therefore has 0.2 um turn-on devices, where the study's are 0.15 um long and two to 2.4 times as wide, and its strong tail is 1.5 um. On the grid's base at tt, ``clkd`` rises 130 ps after the enable (``python3 -m zinlatch.split sizes/strongarm_sa.base_two_step.toml --grid specs/strongarm_grid_two_step.toml --corner tt``), and the NMOS latch factor at the grid's centre is 0.42 at tt, 0.38 at ss_cold and 0.50 at ff_hot (``data/referral_two_step_strongarm_sa.csv``), against 0.55, 0.49 and 0.63 for one tail at attempt 1's point (section 9). The delay stage's sizes were chosen once for this grid and are not swept by it.
+With the ``p``/``q`` switches, ``p`` and ``q`` start each evaluation at vdd and must fall by a threshold before the NMOS latch conducts, so the integration is longer than without them and the strong tail must wait longer. The delay stage of the grid's base therefore has 0.2 um turn-on devices, where the study's are 0.15 um long and two to 2.4 times as wide, and its strong tail is 1.5 um. On the grid's base at tt, ``clkd`` rises 130 ps after the enable (``python3 -m zinlatch.split sizes/strongarm_sa.base_two_step.toml --grid specs/strongarm_grid_two_step.toml --corner tt``), and the NMOS latch factor at the grid's centre is 0.42 at tt, 0.38 at ss_cold and 0.50 at ff_hot (``data/referral_two_step_strongarm_sa.csv``), against 0.55, 0.49 and 0.63 for one tail at attempt 1's point (``doc/feasibility/strongarm_sa.sized.rst``). The delay stage's sizes were chosen once for this grid and are not swept by it.
 
 ``make size-two-step`` sizes the grid of ``make referral-two-step`` (``data/referral_two_step_strongarm_sa.csv``) with the goals and bounds of attempt 1, the weak tail taking the place of the tail. The sigma goal of 7.5 mV is out of reach: the least sigma that delay, history and area allow is 11.16 mV at ff_hot, so the sizer writes ``sizes/strongarm_sa.attempt2_two_step.toml`` at a goal of 11.38 mV. Its sizes are a weak tail of 0.59/0.15 um, input 3.14/0.3 in two fingers, NMOS latch 2.66/0.15, ``lp``/``ln`` precharge 0.42, ``p``/``q`` precharge 0.42 and inverter PMOS 2.12 um, with the strong tail and the delay stage of the base. The delay at both ss corners and the area estimate (91.5 um2) bind. The first round simulated to 456 ps at ss_cold, and the second met every goal.
 
