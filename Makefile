@@ -118,14 +118,20 @@ SIZER_INPUTS = specs/strongarm_sizer.toml specs/strongarm_grid.toml sizes/$(CELL
   data/devices_$(CELL).csv data/mismatch_sky130.csv data/referral_$(CELL).csv data/wiring_$(CELL).csv \
   zinlatch/sizer.py zinlatch/referral.py zinlatch/runs.py zinlatch/devices.py zinlatch/mismatch.py
 
+ROUNDS_RECORD = data/sizer_rounds_$(CELL).toml
+
 sized: build/sizes/$(CELL).sized.toml
 
-# rebuilt in CI from the committed tables and compared with sizes/
-build/sizes/$(CELL).sized.toml: $(SIZER_INPUTS) build/benches/offset.spice build/benches/decision.spice
-	$(PYTHON) -m zinlatch.sizer specs/strongarm_sizer.toml --pq kept --best --out $@ --work build/sizer
+# rebuilt in CI from the committed tables, factors and delay rounds, with
+# only the last round's check simulated, and compared with sizes/
+build/sizes/$(CELL).sized.toml: $(SIZER_INPUTS) $(ROUNDS_RECORD) build/benches/offset.spice build/benches/decision.spice
+	$(PYTHON) -m zinlatch.sizer specs/strongarm_sizer.toml --pq kept --best --rounds-from $(ROUNDS_RECORD) \
+	  --out $@ --work build/sizer
 
-size: build/sizes/$(CELL).sized.toml
-	cp $< sizes/$(CELL).sized.toml
+# every round simulated, and its record written under data/
+size: benches
+	$(PYTHON) -m zinlatch.sizer specs/strongarm_sizer.toml --pq kept --best --rounds-out $(ROUNDS_RECORD) \
+	  --out sizes/$(CELL).sized.toml --work build/sizer_rounds
 
 # attempt 2: the two-step tail, sized on its own grid
 size-two-step: benches

@@ -164,7 +164,6 @@ def test_factor_is_the_shift_per_volt_of_both_signs(monkeypatch, tmp_path):
 
 def test_start_level_without_its_line_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(referral.spice, "run", lambda folder, deck: "pq_start = 1.1\n")
-    monkeypatch.setattr(referral.runs, "bench_body", lambda name, vdd: "* bench\n.control\ntran 1n 2n\n.endc\n")
     with pytest.raises(referral.ReferralError, match="pq_start_v"):
         referral.start_level(tmp_path, CORNERS["tt"], "")
 

@@ -161,6 +161,73 @@ def test_sizer_run_twice_gives_the_same_file(tmp_path):
     assert first.read_text() == second.read_text()
 
 
+#----------------------------------------------------------------------
+# Recorded delay rounds
+#----------------------------------------------------------------------
+
+ROUNDS = decks.ROOT / "data" / "sizer_rounds_strongarm_sa.toml"
+DELAY_CORNERS = ("ss_cold", "ss_hot")
+
+
+def rounds_with(tmp_path, old, new):
+    text = ROUNDS.read_text()
+    assert old in text
+    path = tmp_path / "rounds.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_committed_rounds_read_back_and_match_the_sized_file():
+    records = sizer.read_rounds(ROUNDS, DELAY_CORNERS)
+    predicted = sizes.load(SIZED).predicted
+    assert sorted(records) == list(range(1, len(records) + 1))
+    assert predicted["rounds"].count("round ") == len(records) + 1
+    for number, record in records.items():
+        assert f"round {number}: {record['missed']}" in predicted["rounds"]
+
+
+def test_rounds_written_read_back_unchanged(tmp_path):
+    records = list(sizer.read_rounds(ROUNDS, DELAY_CORNERS).values())
+    path = tmp_path / "rounds.toml"
+    path.write_text(sizer.rounds_text(records, "specs/strongarm_sizer.toml", "rounds.toml"))
+    assert list(sizer.read_rounds(path, DELAY_CORNERS).values()) == records
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("[[round]]\nnumber = 2", "[[round]]\nnumber = 3", "not numbered"),
+    ("delay_ps_ss_hot = ", "delay_ps_ss_hot = -", "not a positive number"),
+    ("delay_ps_ss_cold = ", "delay_ss_cold = ", "holds no delay_ps_ss_cold"),
+    ("number = 1\n", "number = 1\nspare = 1\n", "unknown key spare"),
+    ("[[round]]", "[[rounds]]", "unknown key rounds"),
+    ("number = 1\n", "number = 1\n[", "file of sizer rounds|Invalid|Expected"),
+])
+def test_garbled_rounds_file_fails(tmp_path, old, new, reason):
+    with pytest.raises(sizer.SizerError, match=reason):
+        sizer.read_rounds(rounds_with(tmp_path, old, new), DELAY_CORNERS)
+
+
+def test_missing_rounds_file_fails(tmp_path):
+    with pytest.raises(sizer.SizerError, match="no such file of sizer rounds"):
+        sizer.read_rounds(tmp_path / "none.toml", DELAY_CORNERS)
+
+
+def test_round_recorded_at_other_sizes_fails_before_any_simulation(tmp_path, capsys):
+    path = rounds_with(tmp_path, "input 4.70/0.3x2", "input 4.71/0.3x2")
+    arguments = [str(CONFIG), "--pq", "kept", "--best", "--rounds-from", str(path), "--out", str(tmp_path / "sized.toml"),
+                 "--work", str(tmp_path / "work")]
+    assert sizer.main(arguments) == 1
+    assert "round 1 was simulated at" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()
+
+
+def test_round_that_met_its_goals_cannot_lead_to_another(tmp_path, capsys):
+    path = rounds_with(tmp_path, 'missed = "delay: 465 ps simulated at ss_hot against 450"', 'missed = ""')
+    arguments = [str(CONFIG), "--pq", "kept", "--best", "--rounds-from", str(path), "--out", str(tmp_path / "sized.toml"),
+                 "--work", str(tmp_path / "work")]
+    assert sizer.main(arguments) == 1
+    assert "records no delay miss" in capsys.readouterr().err
+
+
 def test_committed_sizes_carry_their_generator_and_prediction():
     table = sizes.load(SIZED)
     assert table.generator == "zinlatch.sizer"

@@ -120,7 +120,7 @@ echo pq_start_v = $&start
 
 def start_level(folder, corner, cell):
     """Mean level of p and q at the third enable edge, after two periods at +200 mV (nominal devices)."""
-    body = runs.bench_body("offset", corner["vdd"])
+    body = runs.offset_periods(runs.bench_body("offset", corner["vdd"]), 2)
     head, _, rest = body.partition(".control")
     if not rest:
         raise ReferralError("the offset bench holds no control block")

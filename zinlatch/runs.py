@@ -18,6 +18,15 @@ CELL = "strongarm_sa"
 OFFSET_LINE = re.compile(r"^(offset_mv|history_mv)\s*=\s*(\S+)", re.MULTILINE)
 SUBCKT = re.compile(rf"(?ms)^\.subckt {CELL}\b.*?^\.ends\b[^\n]*\n")
 
+# The offset bench conditions for one clock period of 4 ns before its
+# decision. A form with more periods moves the input switch, the end of
+# the transient and the read on by whole periods.
+# periods  input switch      transient end     read
+OFFSET_TIMING = {
+    1: ("3.3n", "3.35n", "6.3n", "6.25n"),
+    2: ("7.3n", "7.35n", "10.3n", "10.25n"),
+}
+
 
 class RunError(Exception):
     """A schematic run could not be set up, or its figures could not be read."""
@@ -161,6 +170,18 @@ def bench_body(name, vdd):
     if text.count(".param vdd=1.8\n") != 1:
         raise RunError(f"{path}: the bench sets its supply other than by '.param vdd=1.8'")
     return text.replace(".param vdd=1.8\n", f".param vdd={vdd:g}\n")
+
+
+def offset_periods(body, periods):
+    """The offset bench's text with the given number of conditioning periods."""
+    committed = OFFSET_TIMING[1]
+    counts = {f"{committed[0]} {{": 2, f"{committed[1]} {{": 2, f"tran 5p {committed[2]} ": 2, f"at={committed[3]}": 4}
+    for text, count in counts.items():
+        if body.count(text) != count:
+            raise RunError(f"the offset bench holds {body.count(text)} of {text!r}, not {count}: its timing has moved")
+    switch, settle, end, read = OFFSET_TIMING[periods]
+    body = body.replace(f"{committed[0]} {{", f"{switch} {{").replace(f"{committed[1]} {{", f"{settle} {{")
+    return body.replace(f"tran 5p {committed[2]} ", f"tran 5p {end} ").replace(f"at={committed[3]}", f"at={read}")
 
 
 def deck(title, corner, cell, bench, seed=None, parameters=None):

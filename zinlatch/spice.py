@@ -32,22 +32,28 @@ def kit_library(kit):
     return library
 
 
-def run(folder, deck):
-    """Write the deck into its own folder, run ngspice there and return what it printed."""
+def run(folder, deck, usage=None):
+    """Write the deck into its own folder, run ngspice there and return what it printed. A dict
+    given as usage receives the CPU seconds of the ngspice process as "cpu_s"."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(STARTUP)
     (folder / "deck.sp").write_text(deck)
     environment = os.environ | {"HOME": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
+    log = folder / "ngspice.log"
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment)
+        with log.open("w") as output:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+            _, status, resources = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH") from None
-    printed = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(printed)
-    if done.returncode != 0:
-        raise SpiceError(f"{folder}: ngspice exited {done.returncode}: {printed[-800:]}")
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
+    printed = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited {process.returncode}: {printed[-800:]}")
     error = ERROR_LINE.search(printed)
     if error:
         line = printed[error.start():].splitlines()[0]

@@ -28,10 +28,10 @@ C {lab_pin.sym} -300 230 0 0 {name=l15 lab=0}
 C {vsource.sym} -200 200 0 0 {name=Vsense value=0 savecurrent=false}
 C {lab_pin.sym} -200 170 0 0 {name=l16 lab=clk_drive}
 C {lab_pin.sym} -200 230 0 0 {name=l17 lab=clk}
-C {vsource.sym} -100 200 0 0 {name=Vinp value="pwl(0 \{vcm + vpre / 2\} 7.3n \{vcm + vpre / 2\} 7.35n \{vcm + vid / 2\})" savecurrent=false}
+C {vsource.sym} -100 200 0 0 {name=Vinp value="pwl(0 \{vcm + vpre / 2\} 3.3n \{vcm + vpre / 2\} 3.35n \{vcm + vid / 2\})" savecurrent=false}
 C {lab_pin.sym} -100 170 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} -100 230 0 0 {name=l19 lab=0}
-C {vsource.sym} 0 200 0 0 {name=Vinn value="pwl(0 \{vcm - vpre / 2\} 7.3n \{vcm - vpre / 2\} 7.35n \{vcm - vid / 2\})" savecurrent=false}
+C {vsource.sym} 0 200 0 0 {name=Vinn value="pwl(0 \{vcm - vpre / 2\} 3.3n \{vcm - vpre / 2\} 3.35n \{vcm - vid / 2\})" savecurrent=false}
 C {lab_pin.sym} 0 170 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=0}
 C {capa.sym} 200 200 0 0 {name=Coutp value=20f m=1}
@@ -48,64 +48,80 @@ C {code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
 
-* Each trial runs three periods: two at vpre, which condition the latch
-* and leave the last decision behind, then the decision at vid, read
-* at the end of the third evaluation. vpre is +200 mV for the first
-* search and -200 mV for the second, on the same mismatch sample.
+* Each trial runs two periods: one at vpre, which conditions the latch
+* and leaves the last decision behind, then the decision at vid, read
+* at the end of the second evaluation. vpre is +200 mV for the first
+* search and -200 mV for the second, on the same mismatch sample. A
+* second conditioning period left every trip point of the extracted
+* first cut unchanged at 0.01 mV (first-cut sizing note, section 8).
+
+* search limits, V; the resolution of 0.1 mV allows for rounding
+let span = 0.0128
+let near = 0.0004
+let widest = 1.6
+let resolution = 0.000105
+
 let first = 0
 let second = 0
 let beyond = 0
 let failed = 0
 let pass = 0
+let transients = 0
 foreach pre 0.2 -0.2
   alterparam vpre = $pre
 
-  * bracket from +-64 mV, doubled towards the trip point up to 1.6 V
-  let low = -1.6
-  let high = 1.6
-  let level = 0.064
+  * The first search starts at 0 V with +-12.8 mV, about 1.4 times the
+  * sigma that the sizer predicts. The second starts at the first trip
+  * point with +-0.4 mV, because the two differ only by the history.
+  let centre = 0
+  let half = span
+  if pass > 0
+    let centre = first
+    let half = near
+  end
+
+  * bracket: the centre, then half, doubled away from the centre
+  * until the decision flips, up to the widest bracket
+  let low = -widest
+  let high = widest
+  let level = centre
   let side = 0
   let state = 0
   let steps = 0
   while state = 0
     alterparam vid = $&level
     reset
-    tran 5p 10.3n 0 10p
-    meas tran vp find v(outp) at=10.25n
-    meas tran vn find v(outn) at=10.25n
+    tran 5p 6.3n 0 10p
+    meas tran vp find v(outp) at=6.25n
+    meas tran vn find v(outn) at=6.25n
     let steps = steps + 1
+    let transients = transients + 1
     if vp > vn
       let high = level
-      if side > 0
-        let state = 1
-      end
-      let side = -1
+      let towards = -1
     else
       let low = level
-      if side < 0
-        let state = 1
-      end
-      let side = 1
+      let towards = 1
+    end
+    if steps = 1
+      let side = towards
+    end
+    if towards <> side
+      let state = 1
     end
     if state = 0
-      if abs(level) >= 1.6
+      if towards * level >= widest
         let state = 2
       end
-      if steps > 8
+      if steps > 16
         let state = 3
       end
     end
     if state = 0
-      if steps = 1
-        let level = side * 0.064
-        if side > 0
-          let level = 0.128
-        end
-      else
-        let level = side * abs(level) * 2
-      end
-      if abs(level) > 1.6
-        let level = side * 1.6
+      let level = centre + side * half
+      let half = half * 2
+      if abs(level) > widest
+        let level = side * widest
       end
     end
   end
@@ -113,13 +129,14 @@ foreach pre 0.2 -0.2
   * bisection to 0.1 mV
   if state = 1
     let steps = 0
-    while high - low > 0.0001
+    while high - low > resolution
       let level = (low + high) / 2
       alterparam vid = $&level
       reset
-      tran 5p 10.3n 0 10p
-      meas tran vp find v(outp) at=10.25n
-      meas tran vn find v(outn) at=10.25n
+      tran 5p 6.3n 0 10p
+      meas tran vp find v(outp) at=6.25n
+      meas tran vn find v(outn) at=6.25n
+      let transients = transients + 1
       if vp > vn
         let high = level
       else
@@ -136,7 +153,7 @@ foreach pre 0.2 -0.2
   let trip = (low + high) / 2
   if state = 2
     echo note: the trip point after $pre V lies beyond the widest bracket of 1.6 V
-    let trip = side * 1.6
+    let trip = side * widest
     if beyond = 0
       let beyond = side * 1600
     end
@@ -163,6 +180,7 @@ if failed = 0
   let history = (first - second) / 2 * 1000
   echo offset_mv = $&offset
   echo history_mv = $&history
+  echo transients = $&transients
 end
 .endc
 "}
