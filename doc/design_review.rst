@@ -66,7 +66,7 @@ The findings of the first review are listed in the following table.
      - high
      - The CI budget was undercounted, and ngspice ran multithreaded by default.
      - Every ngspice run of the project sets one thread, and each issue measures its share of the budget.
-     - The control block of every bench sets ``num_threads=1``, and the tool's own runs (device tables, mismatch pairs) start ngspice with a ``.spiceinit`` that sets it (``zinlatch/spice.py``). CPU and wall time of ``.ci/run`` are recorded with each landing.
+     - The control block of every bench sets ``num_threads=1``, and the tool's own runs (device tables, mismatch pairs) start ngspice with a ``.spiceinit`` that sets it (``zinlatch/spice.py``). CPU and wall time of ``.ci/run`` are recorded with each landing, and the README's section on CI gives each step's CPU minutes. The offset bench fits its searches to the sample and conditions once (first-cut sizing note, section 8), and the sizer's rebuild simulates only its last round.
 
 2 Second review
 ---------------
@@ -129,8 +129,8 @@ The findings of the review of the revised plan are listed in the following table
    * - T3
      - medium
      - Without ``p``/``q`` switches, ``p`` and ``q`` start each evaluation about 0.3 V from their DC operating point, so a bench that decides from the DC solution measures another circuit.
-     - Both benches decide in the third period. Each trial of the offset search runs two conditioning periods at +200 mV or at -200 mV and then decides at the trial input; ``offset_mv`` is the mean of the two trip points and ``history_mv`` half their difference. The sizer takes the start level of ``p`` and ``q`` from a periodic simulation at every grid point (``pq_start_v``, 1.10 to 1.13 V at tt without the switches, against a supply of 1.8 V), never from the DC solution.
-     - ``xschem/tb/offset.sch`` and ``xschem/tb/decision.sch``, with ``tests/test_offset_search.py`` (trip points from 12 mV to 1.599 V, a trip point beyond the widest bracket after only one of the two conditionings). On the extracted first cut the conditioned offset bench gives a sigma 2.2 to 2.6 % below the bench that decided from the DC solution, on the same samples (first-cut sizing note, section 3). History and offset of attempt 1, with and without the ``p``/``q`` switches, at the five corners from conditioned runs: feasibility page, sections 4 and 6.
+     - The decision bench decides in its third period. Each trial of the offset search runs one conditioning period at +200 mV or at -200 mV and then decides at the trial input, because a second period moved no trip point at 0.01 mV, with or without the ``p``/``q`` switches; ``offset_mv`` is the mean of the two trip points and ``history_mv`` half their difference. The sizer takes the start level of ``p`` and ``q`` from a periodic simulation at every grid point (``pq_start_v``, 1.10 to 1.13 V at tt without the switches, against a supply of 1.8 V), never from the DC solution.
+     - ``xschem/tb/offset.sch`` and ``xschem/tb/decision.sch``, with ``tests/test_offset_search.py`` (trip points from 12 mV to 1.599 V, a trip point beyond the widest bracket after only one of the two conditionings, and one against two conditioning periods without the ``p``/``q`` switches at ss_cold). One against two periods on the extracted first cut: first-cut sizing note, section 8.1. On the extracted first cut the conditioned offset bench gives a sigma 2.2 to 2.6 % below the bench that decided from the DC solution, on the same samples (first-cut sizing note, section 3). History and offset of attempt 1, with and without the ``p``/``q`` switches, at the five corners from conditioned runs: feasibility page, sections 4 and 6.
    * - T4
      - medium
      - The common-centroid input pair needs at least two fingers a device, which the study's best point did not have.
@@ -157,7 +157,7 @@ Attempt 2 of the feasibility page adds a strong tail on an enable that two inver
      - Covered by
    * - U1
      - Start-up of the delayed enable. If ``clkd`` came up high while the enable is low, the strong tail would conduct through the first precharge and the first evaluation would have no weak phase.
-     - Held by construction. The second inverter's pull-up hangs from ``clk``, so ``clkd`` cannot rise while the enable is low, and the DC solution with the enable low has ``clkd`` at ground. Every bench decides only after two conditioning periods.
+     - Held by construction. The second inverter's pull-up hangs from ``clk``, so ``clkd`` cannot rise while the enable is low, and the DC solution with the enable low has ``clkd`` at ground. No bench decides from the DC solution: the decision bench decides in its third period and the offset bench after one conditioning period.
      - ``tests/test_sizer.py``: ``clkd`` is below 0.05 V at the start of a probed run at ss_cold and at ff_hot (0.00 V at both).
    * - U2
      - A decision shortened at ff_hot. The delay stage is fastest at ff_hot, so the strong tail joins before the integration has ended and the NMOS latch factor rises there.

@@ -55,7 +55,7 @@ The grid varies the tail (0.7, 1.0 and 1.5 um), the NMOS latch (2, 3 and 4 um, o
 
 SLSQP starts from the hand solution (the grid's centre with the input pair sized to half the offset variance), keeps 0.5 % of margin on every goal, and minimises the ff_hot energy. The goals are a delay of 450 ps at ss_cold and ss_hot, an offset sigma of 7.5 mV at tt, ss_cold and ff_hot, the area estimate of 92 um2, and the history rule of section 3. The widths then go to the 10 nm grid, trying every rounding of each width down or up and keeping the least energy that still meets every goal. The sizer reads SLSQP's exit status, and where no point meets every goal it names each missed goal with its figure and the best sigma that the other goals allow.
 
-At the final point the sizer simulates the input and NMOS latch factors at the offset corners, the delay at ss_cold and ss_hot and the history at both ss corners. A factor more than 10 % from the interpolated value fails the sizer. A delay over the goal scales the delay of that corner by the simulated over the predicted figure and sizes again, for three rounds at most, after which a miss fails the sizer.
+At the final point the sizer simulates the input and NMOS latch factors at the offset corners, the delay at ss_cold and ss_hot and the history at both ss corners. A factor more than 10 % from the interpolated value fails the sizer. A delay over the goal scales the delay of that corner by the simulated over the predicted figure and sizes again, for three rounds at most, after which a miss fails the sizer. ``make size`` records each round before the last with its sizes and simulated delays in ``data/sizer_rounds_strongarm_sa.toml``. The rebuild in CI repeats the sizing of every round, takes the delays of the recorded ones from that file where the sizes match, and simulates only the last round's check.
 
 1.5 Two-step tail
 ~~~~~~~~~~~~~~~~~

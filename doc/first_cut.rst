@@ -170,7 +170,7 @@ The wider tail of the first cut raises sigma from 14.7 mV to 16.7 mV at tt on th
      - 0.31
      - 57.0
 
-The offset bench of the first landing decided once, from the DC operating point. It now decides in the third period, after two conditioning periods at +200 mV and again after two at -200 mV, on the same sample, and prints the mean of the two trip points. On the first cut, which keeps its ``p``/``q`` switches, this lowers sigma by 2.2 to 2.6 %, and the two benches agree sample by sample within about 0.5 mV rms. The extracted figures of both benches over the same 40 samples are listed below. The conditioned column at tt, ss_cold and ff_hot comes from ``signoff run signoff/strongarm.toml``, and at ss_hot and ff_cold from ``signoff sim signoff/strongarm.toml offset --corner ss_hot,ff_cold --samples 40``, both with the conditioned benches on the first-cut layout.
+The offset bench of the first landing decided once, from the DC operating point. The next bench decided in the third period, after two conditioning periods at +200 mV and again after two at -200 mV, on the same sample, and printed the mean of the two trip points (section 8 gives the present form, which conditions once). On the first cut, which keeps its ``p``/``q`` switches, this lowers sigma by 2.2 to 2.6 %, and the two benches agree sample by sample within about 0.5 mV rms. The extracted figures of both benches over the same 40 samples are listed below. The conditioned column at tt, ss_cold and ff_hot comes from ``signoff run signoff/strongarm.toml``, and at ss_hot and ff_cold from ``signoff sim signoff/strongarm.toml offset --corner ss_hot,ff_cold --samples 40``, both with the conditioned benches on the first-cut layout.
 
 .. list-table::
    :header-rows: 1
@@ -338,3 +338,111 @@ Note that ``history_mv`` reads the memory of the last decision only where the tw
 -----------
 
 The offset and energy rows stay in ``signoff/pending`` with the figures above. Both need the circuit change of the plan, and the sizer of a later issue must also count the wiring: about 3 fF on each of ``p``, ``q``, ``lp`` and ``ln``, and 3.6 fF on the enable.
+
+8 Cost of the offset bench
+--------------------------
+
+The offset bench of section 3 ran 26 transients of 10.3 ns a sample. Each search stepped to +64 mV and -64 mV and then halved a 128 mV bracket eleven times, so every sample within 64 mV of zero took 2 bracket steps and 11 halvings a search. Every one of the 120 samples at tt, ss_cold and ff_hot in the runs below took exactly 26. The second search repeated the whole first search, although the two trip points of the first cut differ by 0.12 mV or less (section 6).
+
+The bench now fits each search to the sample. The first search decides at 0 V and then 12.8 mV to the side of the trip point, about 1.4 times the sigma that the sizer predicts at its point. It doubles that step until the decision flips, up to 1.6 V. The second search does the same from the first trip point with a step of 0.4 mV. Both halve the bracket until it is 0.1 mV wide and take its middle, so the resolution of 0.1 mV is kept and each trip point lies within 0.05 mV of the decision's flip. A sample inside the first bracket takes 9 transients for the first search and 4 for the second. Each trial also conditions for one period in place of two, and the decision is still read 50 ps before the end of its evaluation, at 6.25 ns.
+
+8.1 One conditioning period against two
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Both forms were run on the same extracted decks at a resolution of 0.01 mV, with ``python3 -m zinlatch.offset_study conditioning`` on the run folders of ``signoff sim signoff/strongarm.toml offset``. The largest differences of either trip point are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - Largest difference (mV)
+     - Over 0.05 mV
+   * - nominal devices, five corners
+     - 5
+     - 0.000
+     - 0
+   * - samples at tt
+     - 40
+     - 0.000
+     - 0
+   * - samples at ss_cold
+     - 40
+     - 0.000
+     - 0
+   * - samples at ff_hot
+     - 40
+     - 0.000
+     - 0
+
+With the ``p``/``q`` switches, the precharge returns every node to the same level after one evaluation, so no trip point moved at all. The case without those switches and with a weak ``lp``/``ln`` reset (``tests/cases/strongarm_sa_weak_reset.spice``, schematic, nominal devices, ss_cold) keeps 6.2 mV of history, and there too both forms give trip points of 6.197 mV and -6.194 mV, in ``tests/test_offset_search.py``. The bench therefore conditions once. The referral grid's start level of ``p`` and ``q`` is still read after two periods, as in the committed grid.
+
+8.2 Old against new trip points
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The committed bench of commit d15a458 and the present one were run on the same 40 samples of the extracted first cut at each corner, with ``signoff sim build/study/old.toml offset --corner C --samples 40`` (a copy of ``signoff/strongarm.toml`` naming the earlier deck) and ``signoff sim signoff/strongarm.toml offset --corner C --samples 40``. ``python3 -m zinlatch.offset_study compare --samples`` gives the agreement listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest difference, first trip point (mV)
+     - Largest difference, second trip point (mV)
+     - Largest difference, history (mV)
+     - Correlation
+     - Sigma, old (mV)
+     - Sigma, new (mV)
+   * - tt
+     - 0.069
+     - 0.069
+     - 0.056
+     - 0.999998
+     - 17.42
+     - 17.42
+   * - ss_cold
+     - 0.069
+     - 0.056
+     - 0.056
+     - 0.999998
+     - 16.96
+     - 16.96
+   * - ff_hot
+     - 0.069
+     - 0.056
+     - 0.056
+     - 0.999998
+     - 18.41
+     - 18.41
+
+Every sample agrees within 0.1 mV. The largest difference, 0.069 mV, is the sum of both benches' half brackets (0.031 mV and 0.05 mV). The row's figures moved by 0.01 mV or less: 52.37 mV at tt, -50.92 mV at ss_cold and 55.59 mV at ff_hot.
+
+8.3 Cost per sample
+^^^^^^^^^^^^^^^^^^^
+
+The cost of one run is listed below. Transients are counted in each run's log. CPU seconds are the user and system time of the whole ``signoff sim`` run on eight cores, divided by its 41 runs (the nominal run and 40 samples). The old run at ss_cold shared the cores with the unit tests for part of its time, which inflates its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transients, old
+     - Transients, new (mean and most)
+     - CPU s a run, old
+     - CPU s a run, new
+   * - tt
+     - 26
+     - 13.7, 16
+     - 14.7
+     - 5.2
+   * - ss_cold
+     - 26
+     - 13.6, 16
+     - 16.9
+     - 5.9
+   * - ff_hot
+     - 26
+     - 13.8, 18
+     - 15.1
+     - 5.7
+
+A second measurement, the CPU time of each ngspice process in the conditioning study of section 8.1, gives 5.9 s at tt and ss_cold and 6.3 s at ff_hot for the present form, with all eight cores busy. The whole offset bench of ``signoff sim signoff/strongarm.toml offset``, 125 runs over the three Monte Carlo corners and the five nominal ones, took 11.7 CPU minutes.

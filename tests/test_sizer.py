@@ -211,21 +211,18 @@ def test_missing_rounds_file_fails(tmp_path):
         sizer.read_rounds(tmp_path / "none.toml", DELAY_CORNERS)
 
 
-def test_round_recorded_at_other_sizes_fails_before_any_simulation(tmp_path, capsys):
-    path = rounds_with(tmp_path, "input 4.70/0.3x2", "input 4.71/0.3x2")
-    arguments = [str(CONFIG), "--pq", "kept", "--best", "--rounds-from", str(path), "--out", str(tmp_path / "sized.toml"),
-                 "--work", str(tmp_path / "work")]
+# a round at other sizes fails before any simulation; a round that met
+# its goals cannot lead to another
+@pytest.mark.parametrize("old, new, reason", [
+    ("input 4.70/0.3x2", "input 4.71/0.3x2", "round 1 was simulated at"),
+    ('missed = "delay: 465 ps simulated at ss_hot against 450"', 'missed = ""', "records no delay miss"),
+])
+def test_replay_of_a_round_that_cannot_stand_fails(tmp_path, capsys, old, new, reason):
+    arguments = [str(CONFIG), "--pq", "kept", "--best", "--rounds-from", str(rounds_with(tmp_path, old, new)),
+                 "--out", str(tmp_path / "sized.toml"), "--work", str(tmp_path / "work")]
     assert sizer.main(arguments) == 1
-    assert "round 1 was simulated at" in capsys.readouterr().err
+    assert reason in capsys.readouterr().err
     assert not (tmp_path / "work").exists()
-
-
-def test_round_that_met_its_goals_cannot_lead_to_another(tmp_path, capsys):
-    path = rounds_with(tmp_path, 'missed = "delay: 465 ps simulated at ss_hot against 450"', 'missed = ""')
-    arguments = [str(CONFIG), "--pq", "kept", "--best", "--rounds-from", str(path), "--out", str(tmp_path / "sized.toml"),
-                 "--work", str(tmp_path / "work")]
-    assert sizer.main(arguments) == 1
-    assert "records no delay miss" in capsys.readouterr().err
 
 
 def test_committed_sizes_carry_their_generator_and_prediction():

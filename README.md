@@ -22,11 +22,12 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make devices` | Takes the device figures of the sizer's hand equations from the tables into `data/devices_strongarm_sa.csv` |
 | `make referral` | Simulates the referral factors, delay, energy and history on the sizer's grid (`specs/strongarm_grid.toml`) into `data/referral_strongarm_sa.csv`, and decomposes the first cut into `data/decomposition_strongarm_sa.csv` |
 | `make referral-two-step` | The same on the grid of the two-step tail (`specs/strongarm_grid_two_step.toml`), into `data/referral_two_step_strongarm_sa.csv` |
-| `make size` | Runs the sizer (`specs/strongarm_sizer.toml`) and copies its point to `sizes/strongarm_sa.sized.toml` |
+| `make size` | Runs the sizer (`specs/strongarm_sizer.toml`) with every delay round simulated, and writes its point to `sizes/strongarm_sa.sized.toml` and the rounds before the last to `data/sizer_rounds_strongarm_sa.toml`, from which CI rebuilds the point with only the last round simulated |
 | `make size-two-step` | Sizes the two-step tail (`specs/strongarm_sizer_two_step.toml`) into `sizes/strongarm_sa.attempt2_two_step.toml` |
 | `make size-area` | Sizes the single tail with the area goal at 110 um2 into `sizes/strongarm_sa.area_110.toml`, to show what the offset goal costs in area |
 | `make feasibility SIZES=FILE [GRID=FILE] [WIRING=FILE]` | Runs the schematic of a sizes file with the wiring table (and a grid's stand-ins for undrawn nets) at the five corners, 40 samples on signoff's seeds and 40 on seeds 101 to 140, the referral factors at tt, ss_cold and ff_hot, and the energy split at ff_hot, into `build/feasibility/` |
 | `make split SIZES=FILE [GRID=FILE]` | Splits the decision bench's energy at ff_hot and 5 mV by where the charge goes, from one run with probes on the device groups |
+| `python3 -m zinlatch.offset_study compare\|conditioning` | Compares the trip points and transients of two offset bench forms on the run folders of two `signoff sim` runs, or reruns such folders with one and with two conditioning periods at 0.01 mV |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
 
@@ -60,3 +61,21 @@ The folders are listed below.
 | `signoff/` | Sign-off configuration, the locked specification and the list of open items |
 | `tests/` | Unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, sizing notes and the design review table |
+
+## 4 CI
+
+`.ci/run` must end within 60 minutes on two cores. The CPU minutes of each step are listed below, each step run on its own on eight cores from a fresh clone of commit 146924e with an empty HOME, and timed with `/usr/bin/time` (user and system). The plan's budget is given beside them.
+
+| Step | Command | CPU minutes | Plan |
+|---|---|---|---|
+| installs, views, GDS | `pip install`, `make views benches` | 0.1 | 6 |
+| unit tests | `make test` | 4.3 | 4 |
+| DRC, LVS, extraction, LEF, rebuilt views | `signoff run signoff/strongarm.toml --only drc,lvs,pex,lef,rebuilt` | 0.1 | 4 |
+| decision at five corners | `signoff sim signoff/strongarm.toml decision` | 0.3 | 3 |
+| sizer rebuild, last round simulated | `make sized` | 2.1 | 2 |
+| offset, 120 samples and five nominal runs | `signoff sim signoff/strongarm.toml offset` | 11.4 | 24 |
+| output_short | `signoff run signoff/strongarm.toml --only faults` | 0.1 | 5 |
+| all built steps | | 18.3 | 114 for every step |
+
+The whole `.ci/run` of the same commit took 6 min 45 s wall and 18.7 CPU minutes on eight cores. The noise, aggressor, kickback, half_width_input and latch_imbalance steps of the plan are not built yet.
+
