@@ -414,7 +414,7 @@ The committed bench of commit d15a458 and the present one were run on the same 4
      - 18.41
      - 18.41
 
-Every sample agrees within 0.1 mV. The largest difference, 0.069 mV, is the sum of both benches' half brackets (0.031 mV and 0.05 mV). The row's figures moved by 0.01 mV or less: 52.37 mV at tt, -50.92 mV at ss_cold and 55.59 mV at ff_hot.
+Every sample agrees within 0.1 mV. The largest difference, 0.069 mV, is within the sum of both benches' half brackets (0.031 mV and 0.05 mV). The row's figures moved by 0.015 mV or less, to 52.37 mV at tt, -50.92 mV at ss_cold and 55.59 mV at ff_hot.
 
 8.3 Cost per sample
 ^^^^^^^^^^^^^^^^^^^

@@ -77,5 +77,5 @@ The folders are listed below.
 | output_short | `signoff run signoff/strongarm.toml --only faults` | 0.1 | 5 |
 | all built steps | | 18.3 | 114 for every step |
 
-The whole `.ci/run` of the same commit took 6 min 45 s wall and 18.7 CPU minutes on eight cores. The noise, aggressor, kickback, half_width_input and latch_imbalance steps of the plan are not built yet.
+The whole `.ci/run` of the same commit took 6 min 45 s wall and 18.7 CPU minutes on eight cores, and that of commit a3a748d pinned to two cores with `taskset -c 0,1` took 11 min 23 s wall and 17.7 CPU minutes. The noise, aggressor, kickback, half_width_input and latch_imbalance steps of the plan are not built yet.
 
