@@ -195,6 +195,7 @@ def test_rounds_written_read_back_unchanged(tmp_path):
 
 @pytest.mark.parametrize("old, new, reason", [
     ("[[round]]\nnumber = 2", "[[round]]\nnumber = 3", "not numbered"),
+    ("[[round]]\nnumber = 2", '[[round]]\nnumber = "2"', "not a whole number"),
     ("delay_ps_ss_hot = ", "delay_ps_ss_hot = -", "not a positive number"),
     ("delay_ps_ss_cold = ", "delay_ss_cold = ", "holds no delay_ps_ss_cold"),
     ("number = 1\n", "number = 1\nspare = 1\n", "unknown key spare"),

@@ -881,6 +881,8 @@ def read_rounds(path, delay_corners):
             raise SizerError(f"{path}: a round holds no {missing[0]}")
         if set(entry) - set(needed):
             raise SizerError(f"{path}: unknown key {sorted(set(entry) - set(needed))[0]} in a round")
+        if not isinstance(entry["number"], int) or isinstance(entry["number"], bool):
+            raise SizerError(f"{path}: a round's number {entry['number']!r} is not a whole number")
         values = [entry[f"delay_ps_{corner}"] for corner in delay_corners]
         if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
             raise SizerError(f"{path}: round {entry['number']} holds a delay that is not a positive number")
