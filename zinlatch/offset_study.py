@@ -13,7 +13,6 @@ import numpy as np
 
 from . import runs, spice
 
-FIGURE = re.compile(r"^(offset_mv|history_mv) = (\S+)$", re.MULTILINE)
 TRANSIENT = "No. of Data Rows"
 AGREE_MV = 0.1
 CONDITION_MV = 0.05
@@ -33,7 +32,7 @@ def trip_points(text, where):
     if "beyond the widest bracket" in text or re.search(r"^error:", text, re.MULTILINE):
         raise StudyError(f"{where}: the search did not find both trip points")
     found = {}
-    for name, value in FIGURE.findall(text):
+    for name, value in runs.OFFSET_LINE.findall(text):
         if name in found:
             raise StudyError(f"{where}: {name} printed twice")
         try:
