@@ -102,7 +102,7 @@ devices:
 referral:
 	$(PYTHON) -m zinlatch.referral $(SPEC) --grid specs/strongarm_grid.toml \
 	  --out data/referral_$(CELL).csv --work build/referral/grid
-	$(PYTHON) -m zinlatch.referral $(SPEC) --decompose sizes/$(CELL).toml \
+	$(PYTHON) -m zinlatch.referral $(SPEC) --decompose sizes/$(CELL).first_cut.toml \
 	  --out data/decomposition_$(CELL).csv --work build/referral/first_cut
 
 # the same for the two-step tail of attempt 2, on its own grid

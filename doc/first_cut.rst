@@ -6,7 +6,7 @@ The first cut of ``strongarm_sa`` starts from the best point of the plan's revie
 1 Sizes
 -------
 
-The first-cut sizes are held in ``sizes/strongarm_sa.toml`` and are listed in the following table. Widths are the total of all fingers.
+The first-cut sizes are held in ``sizes/strongarm_sa.first_cut.toml`` and are listed in the following table. Widths are the total of all fingers.
 
 .. list-table::
    :header-rows: 1

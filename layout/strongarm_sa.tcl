@@ -3,6 +3,7 @@
 #----------------------------------------------------------------------
 # Run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/strongarm_sa.tcl
+# SIZES in the environment names another sizes file.
 #
 # Every x is measured from the vertical axis of the cell and every y from
 # its bottom edge, in um. Both halves are drawn by the same code with the
@@ -12,15 +13,22 @@
 # Sizes
 #----------------------------------------------------------------------
 
+proc fail {message} {
+    puts stderr "strongarm_sa.tcl: $message"
+    exit 1
+}
+
 proc read_sizes {path} {
-    set file [open $path r]
+    if {[catch {open $path r} file]} {
+        fail "$path: no such file"
+    }
     set tables [dict create]
     set section ""
     while {[gets $file line] >= 0} {
         set line [string trim [regsub {#.*$} $line ""]]
         if {[regexp {^\[(\w+)\]$} $line -> name]} {
             set section $name
-        } elseif {$section ne "" && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+        } elseif {[regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
             dict set tables $section $key [string trim $value]
         }
     }
@@ -28,39 +36,81 @@ proc read_sizes {path} {
     return $tables
 }
 
-set sizes [read_sizes sizes/strongarm_sa.toml]
+set sizes_path [expr {[info exists env(SIZES)] ? $env(SIZES) : "sizes/strongarm_sa.toml"}]
+set sizes [read_sizes $sizes_path]
+
+proc has {role} {
+    global sizes
+    return [dict exists $sizes $role]
+}
 
 proc size {role key} {
-    global sizes
+    global sizes sizes_path
+    if {![dict exists $sizes $role $key]} {
+        fail "$sizes_path: \[$role\] has no $key"
+    }
     return [dict get $sizes $role $key]
 }
 
-# The floorplan is drawn for these finger counts only
-foreach {role fingers} {tail 1 input 4 latch_n 2 latch_p 1 precharge 1 inverter_p 2 inverter_n 1} {
+proc topology {key default} {
+    global sizes
+    if {[dict exists $sizes topology $key]} {
+        return [dict get $sizes topology $key]
+    }
+    return $default
+}
+
+set pq_switches [expr {[topology pq_precharge ""] eq "true"}]
+if {[topology tail single] ne "single"} {
+    fail "$sizes_path: the two-step tail is not drawn by this floorplan"
+}
+if {[topology input_isolation false] ne "false"} {
+    fail "$sizes_path: input isolation is not drawn by this floorplan"
+}
+
+set roles {tail input latch_n latch_p precharge inverter_p inverter_n}
+if {$pq_switches} {
+    lappend roles precharge_pq
+}
+
+# The sizer writes two input fingers a device and one finger elsewhere
+foreach role $roles {
+    set fingers [expr {$role eq "input" ? 2 : 1}]
     if {[size $role nf] != $fingers} {
-        puts stderr "strongarm_sa.tcl: $role has nf = [size $role nf], the floorplan is drawn for $fingers"
-        exit 1
+        fail "$sizes_path: \[$role\] has nf = [size $role nf], the floorplan draws $fingers"
     }
 }
 
-# Finger widths are snapped to 10 nm so that every diffusion edge falls on
-# the 5 nm grid. LVS allows 1 %, which the snap must stay within.
-foreach role {tail input latch_n latch_p precharge inverter_p inverter_n} {
-    set exact [expr {double([size $role w]) / [size $role nf]}]
+# Total widths must lie on the 5 nm grid and each finger at or above the
+# kit's 0.42 x 0.15 um. Fingers are then snapped to 10 nm, which keeps
+# every diffusion edge of a centred generator cell on the grid; LVS
+# allows 1 %, which the snap must stay within.
+foreach role $roles {
+    set total [size $role w]
+    set fingers [size $role nf]
+    if {![string is double -strict $total] || ![string is double -strict [size $role l]]} {
+        fail "$sizes_path: \[$role\] w and l must be numbers"
+    }
+    if {abs($total / 0.005 - round($total / 0.005)) > 1e-6} {
+        fail "$sizes_path: \[$role\] w = $total um is off the 5 nm grid"
+    }
+    set exact [expr {double($total) / $fingers}]
+    if {$exact < 0.42 - 1e-9 || [size $role l] < 0.15 - 1e-9} {
+        fail "$sizes_path: \[$role\] finger of $exact x [size $role l] um is below the kit minimum of 0.42 x 0.15 um"
+    }
     set width($role)  [expr {round($exact / 0.01) * 0.01}]
     set length($role) [expr {round([size $role l] / 0.01) * 0.01}]
     if {abs($width($role) - $exact) > 0.01 * $exact} {
-        puts stderr "strongarm_sa.tcl: $role finger width $exact does not snap within 1 %"
-        exit 1
+        fail "$sizes_path: \[$role\] finger width $exact does not snap within 1 %"
+    }
+    if {abs($length($role) - [size $role l]) > 1e-6} {
+        fail "$sizes_path: \[$role\] l = [size $role l] um is off the 10 nm grid"
     }
 }
 
 #----------------------------------------------------------------------
 # Drawing helpers
 #----------------------------------------------------------------------
-
-set cell_width  9.6
-set axis        [expr {$cell_width / 2.0}]
 
 proc on_grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -134,10 +184,10 @@ proc via3 {x y} {
 }
 
 # From li up to metal 4
-proc stack {x y {direction v}} {
+proc stack {x y {direction v} {upper v}} {
     mcon $x $y $direction
     via1 $x $y $direction
-    via2 $x $y v
+    via2 $x $y $upper
     via3 $x $y
 }
 
@@ -162,35 +212,32 @@ proc pin {text layer x y index class} {
 #----------------------------------------------------------------------
 # Device placement
 #----------------------------------------------------------------------
-# The generator centres its bounding box on the cell origin, so the
-# diffusion centre is found from the placed bounding box less the poly,
-# head and well margins that each device has on its four sides.
-
-proc margins {model params} {
-    set top    [expr {[dict exists $params topc] ? [dict get $params topc] : 1}]
-    set bottom [expr {[dict exists $params botc] ? [dict get $params botc] : 1}]
-    if {[string match nfet* $model]} {
-        return [list [expr {$bottom ? 0.44 : 0.13}] [expr {$top ? 0.44 : 0.13}]]
-    }
-    return [list [expr {$bottom ? 0.5 : 0.31}] [expr {$top ? 0.5 : 0.31}]]
-}
+# Each device is made by the kit's generator, placed far from the cell,
+# and moved so that the centre of its diffusion lands on (x, y). The
+# diffusion is found from the placed instance, so no generator margin
+# is assumed.
 
 proc device {name model params orient x y} {
     global axis
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params guard 0 viagate 0]
     load strongarm_sa
     box 0 0 0 0
-    getcell $cell $orient child 0 0 parent 0 0
+    getcell $cell $orient child 0 0 parent 200000 200000
     identify $name
-    lassign [lmap value [box values] {magic::i2u $value}] left bottom right top
-    if {[string match 90* $orient]} {
-        set below 0.0
-        set above 0.0
+    select cell $name
+    expand
+    lassign [box values] left bottom right top
+    select clear
+    box values $left $bottom $right $top
+    if {[string match nfet* $model]} {
+        select area ndiff,ndc,nfet
     } else {
-        lassign [margins $model $params] below above
+        select area pdiff,pdc,pfet
     }
+    lassign [lmap value [select bbox] {magic::i2u $value}] left bottom right top
+    select clear
     set now_x [expr {($left + $right) / 2.0 - $axis}]
-    set now_y [expr {($bottom + $below + $top - $above) / 2.0}]
+    set now_y [expr {($bottom + $top) / 2.0}]
     select cell $name
     move [um [expr {$x - $now_x}]] [um [expr {$y - $now_y}]]
     select clear
@@ -199,10 +246,11 @@ proc device {name model params orient x y} {
 #----------------------------------------------------------------------
 # Floorplan
 #----------------------------------------------------------------------
-# From the bottom up: tail, lower input row, gate and p/q crossings,
-# upper input row, the tail bar, the NMOS latch pair lying on its side,
-# the lp/ln crossing, then the PMOS row and its tap. The latch pairs sit
-# next to the axis so that lp and ln cross over about 1 um only.
+# From the bottom up: the tail between two dummies, the input quad in
+# two columns lying on their sides with the crossings between them, the
+# NMOS latch pair on its side with the gate heads towards the axis, the
+# lp/ln crossing, and the PMOS row in its well, with the output
+# inverters' n-fets outside the well at the ends of that row.
 
 # The generator reads box sizes in internal units
 units internal
@@ -211,151 +259,161 @@ units internal
 # Magic still stamps each structure with the time it is written.
 random seed 1
 gds datestamp 0
-cellname create strongarm_sa
-load strongarm_sa
 
 set ring_inner 0.295
 set diff_gap   0.28
 
-# Two-finger devices: contacts at 0 and +-pair_step from the centre
-proc pair_step {length} {
-    set effective [expr {max($length, 0.185)}]
-    set gate [expr {ceil(($effective + 0.29) / 2.0 / 0.005 - 1e-6) * 0.005}]
-    return [expr {2 * $gate}]
+# Stripe of a diffusion contact: centre from the gate centre, and the
+# head contact's centre from the diffusion end
+proc stripe {length} {
+    return [expr {$length / 2.0 + 0.145}]
+}
+set n_head 0.275
+set p_head 0.32
+
+# Row D: tail and dummies
+set dummy_len [expr {$length(input)}]
+# The lower input run passes between the ring and the enable stacks at
+# the tail heads, which sets the row's height above the ring
+set row_d_h   [expr {max($length(tail), $dummy_len) + 0.58}]
+set ring_y0   [expr {$ring_inner - 0.085}]
+set y_in_b    [expr {$ring_y0 + 0.115 + 0.14 + 0.13}]
+set row_d_bot [expr {max($ring_inner + $diff_gap, $y_in_b + 0.43 - $row_d_h / 2.0)}]
+set row_d_y   [expr {$row_d_bot + $row_d_h / 2.0}]
+set row_d_top [expr {$row_d_bot + $row_d_h}]
+set tail_half [expr {$width(tail) / 2.0}]
+set tail_head [expr {$tail_half + $n_head}]
+set tail_drain  [expr {$row_d_y + [stripe $length(tail)]}]
+set tail_source [expr {$row_d_y - [stripe $length(tail)]}]
+
+# Row A: input quad. Each column holds, from the top, p (q), one finger
+# of Minp (Minn), tail, one finger of Minn (Minp) and q (p).
+set gap_half  0.9
+set col_outer [expr {$gap_half + $width(input)}]
+set in_pitch  [expr {$length(input) + 0.29}]
+set row_a_bot [expr {$row_d_top + $diff_gap}]
+set y_bot     [expr {$row_a_bot + 0.145}]
+set y_mid     [expr {$y_bot + $in_pitch}]
+set y_top     [expr {$y_mid + $in_pitch}]
+set y_lowf    [expr {$y_bot + $in_pitch / 2.0}]
+set y_upf     [expr {$y_mid + $in_pitch / 2.0}]
+set row_a_top [expr {$y_top + 0.145}]
+set in_head   [expr {$col_outer + $n_head}]
+
+# Dummies run from beside the tail head to the column's outer end
+set dummy_inner [expr {$tail_half + 0.44 + 0.21 + 0.13}]
+set dummy_w     [expr {round(($col_outer - $dummy_inner) / 0.01) * 0.01}]
+set dummy_inner [expr {$col_outer - $dummy_w}]
+if {$dummy_w < 0.42} {
+    fail "$sizes_path: the tail leaves the dummies [format %.2f $dummy_w] um, less than 0.42 um"
 }
 
-# Input quad columns, from the axis out
-set in_pitch   [expr {$length(input) + 0.29}]
-set quad_half  [expr {2 * $in_pitch + 0.145}]
-set tail_strap [expr {2 * $in_pitch}]
-set dummy_half [expr {$length(input) / 2.0 + 0.29}]
-set dummy_x    [expr {$quad_half + $diff_gap + $dummy_half}]
-set dummy_near [expr {$dummy_x - $length(input) / 2.0 - 0.145}]
-set dummy_far  [expr {$dummy_x + $length(input) / 2.0 + 0.145}]
-set twist      0.32
+# Row L: NMOS latch, source row below, drain row above
+set latch_inner 1.1
+set latch_outer [expr {$latch_inner + $width(latch_n)}]
+set row_l_bot [expr {$row_a_top + $diff_gap}]
+set y_ls      [expr {$row_l_bot + 0.145}]
+set y_lg      [expr {$row_l_bot + ($length(latch_n) + 0.58) / 2.0}]
+set y_ld      [expr {$y_lg + [stripe $length(latch_n)]}]
+set row_l_top [expr {$y_ld + 0.145}]
+set gate_x    [expr {$latch_inner - $n_head}]
 
-# Tail, on its side under the lower row
-set tail_half   [expr {$width(tail) / 2.0}]
-set tail_bot    [expr {$ring_inner + $diff_gap}]
-set tail_y      [expr {$tail_bot + ($length(tail) + 0.58) / 2.0}]
-set tail_drain  [expr {$tail_y + $length(tail) / 2.0 + 0.145}]
-set tail_source [expr {$tail_y - $length(tail) / 2.0 - 0.145}]
-set tail_head   [expr {$tail_half + 0.275}]
-set strap_low   [expr {$tail_y + 0.175 + 0.14}]
-set strap_high  [expr {$strap_low + 0.23}]
+# lp/ln crossing between the latch heads and the PMOS heads
+set cross_low  $y_lg
+set cross_high [expr {$cross_low + 0.9}]
+set cross_step 0.25
+set riser_x    1.3
 
-# Input rows and their gate heads
-set row_d      [expr {max($strap_high + 0.14, $tail_bot + $length(tail) + 0.58 + $diff_gap)}]
-set row_d_top  [expr {$row_d + $width(input)}]
-set head_d     [expr {$row_d_top + 0.275}]
-set gate_low   [expr {$head_d + 0.43}]
-set gate_high  [expr {$gate_low + 0.37}]
-set head_u     [expr {$gate_high + 0.43}]
-set row_u      [expr {$head_u + 0.275}]
-set row_u_top  [expr {$row_u + $width(input)}]
-set bar_low    [expr {$row_u_top + 0.19}]
-set bar_high   [expr {$bar_low + 0.22}]
-
-# NMOS latch, fingers along x, drain row in the middle
-set latch_step  [pair_step $length(latch_n)]
-set latch_edge  0.85
-set latch_x     [expr {$latch_edge + $width(latch_n) / 2.0}]
-set latch_outer [expr {$latch_edge + $width(latch_n)}]
-set latch_bot   [expr {$bar_high + 0.11}]
-set latch_top   [expr {$latch_bot + 2 * $latch_step + 0.29}]
-set row_p       [expr {$latch_bot + 0.145}]
-set row_lp      [expr {$row_p + $latch_step}]
-set row_pt      [expr {$row_lp + $latch_step}]
-set finger_low  [expr {$row_p + $latch_step / 2.0}]
-set finger_high [expr {$row_lp + $latch_step / 2.0}]
-set gate_line   [expr {$latch_edge - 0.275}]
-set p_column    [expr {$latch_outer + 0.255}]
-set riser_x     1.05
-set clk_x       2.56
-set out_via     [expr {$latch_outer - 0.16}]
-
-# The generator draws the p-fet well 0.5 um past the diffusion on the side
-# of a gate head, and that well must clear the NMOS diffusion by 0.34 um.
-set pmos_y     [expr {$latch_top + 0.84}]
-set cross_low  [expr {$latch_top - 0.4}]
-set cross_high [expr {$latch_top + 0.5}]
-set cross_step 0.46
-
-# PMOS row, from the axis out
-set mplp_x     [expr {$gate_line + 0.19}]
-set mplp_inner [expr {$mplp_x - 0.22}]
-set mplp_outer [expr {$mplp_x + 0.22}]
-set pre_step   [expr {$length(precharge) + 0.29}]
-set pre_x      [expr {$mplp_x + $length(latch_p) / 2.0 + 0.29 + $diff_gap + $pre_step + 0.145}]
-set inv_step   [pair_step $length(inverter_p)]
-set inv_x      [expr {$pre_x + $pre_step + 0.145 + $diff_gap + $inv_step + 0.145}]
-set inv_gate   [expr {$inv_x + $inv_step / 2.0}]
-set inv_n_top  $latch_top
-set inv_n_bot  [expr {$inv_n_top - $width(inverter_n)}]
-set inv_n_head [expr {$inv_n_bot - 0.275}]
-set inv_n_drain [expr {$inv_gate - $length(inverter_n) / 2.0 - 0.145}]
-set inv_n_source [expr {$inv_gate + $length(inverter_n) / 2.0 + 0.145}]
-set inv_land   [expr {$inv_n_drain - 0.295}]
-set well_x     [expr {$inv_x + $inv_step + 0.145 + 0.18}]
-
-set pmos_top   [expr {$pmos_y + max($width(inverter_p), $width(latch_p), $width(precharge))}]
-set pre_head   [expr {$pmos_y + $width(precharge) + 0.32}]
-set tap_bot    [expr {$pre_head + 0.275}]
+# Row P: the PMOS heads below the row meet the crossing's upper track.
+# From the axis: latch, lp (ln) precharge, p (q) precharge, inverter.
+proc half_diff {role} {
+    global length
+    return [expr {($length($role) + 0.58) / 2.0}]
+}
+set row_p_bot [expr {max($cross_high + $p_head, $row_l_top + 0.34 + 0.5)}]
+set row_p     {latch_p precharge}
+if {$pq_switches} {
+    lappend row_p precharge_pq
+}
+lappend row_p inverter_p
+# The enable's via stack stands between the last precharge switch and
+# the inverter, clear of both sources' metal 1.
+set x 0.8
+set previous ""
+foreach role $row_p {
+    if {$role eq "inverter_p"} {
+        set clock_x [expr {$x + [stripe $length($previous)] + 0.4}]
+        set x [expr {$clock_x + 0.4 + [stripe $length($role)]}]
+    } elseif {$previous ne ""} {
+        set x [expr {$x + [half_diff $previous] + $diff_gap + [half_diff $role]}]
+    }
+    set column($role) $x
+    set previous $role
+}
+set last_pre [lindex $row_p end-1]
+set well_x  [expr {$column(inverter_p) + [half_diff inverter_p] + 0.18}]
+set inv_n_x [expr {$well_x + 0.34 + [half_diff inverter_n]}]
+set p_tall     [expr {max($width(latch_p), $width(precharge), $width(inverter_p), $pq_switches ? $width(precharge_pq) : 0)}]
+set pre_head   [expr {$row_p_bot + $width(precharge) + $p_head}]
+set pq_head    [expr {$row_p_bot + ($pq_switches ? $width(precharge_pq) : $width(precharge)) + $p_head}]
+set tap_bot    [expr {max($pre_head, $pq_head) + 0.3}]
 set tap_top    [expr {$tap_bot + 0.27}]
 set vdd_y      [expr {($tap_bot + $tap_top) / 2.0}]
-set out_y      [expr {($latch_top + $pmos_y) / 2.0}]
+set out_y      [expr {$row_p_bot + 0.25}]
 
-# The cell grows upward only when wider devices push the well into the ring
-set cell_height [expr {max(9.6, ceil(($tap_top + 0.18 + 0.13 + $ring_inner) / 0.01 - 1e-6) * 0.01)}]
+# Outline from the widest row and the tallest stack, on the 10 nm grid
+proc ceil_grid {value} {
+    return [expr {ceil($value / 0.01 - 1e-6) * 0.01}]
+}
+set gate_far   [expr {$in_head + 0.415}]
+set half_width [expr {max($gate_far + 0.115 + 0.14 + 0.325 - $diff_gap - $ring_inner, $in_head + 0.36,
+                          $latch_outer + 0.13, $inv_n_x + [half_diff inverter_n]) + $diff_gap + $ring_inner}]
+set cell_width  [expr {2 * [ceil_grid $half_width]}]
+set axis        [expr {$cell_width / 2.0}]
+set top_inner   [expr {max($tap_top + 0.18, $row_p_bot + $p_tall + 0.31) + 0.13}]
+set cell_height [ceil_grid [expr {$top_inner + $ring_inner}]]
+puts "strongarm_sa.tcl: outline $cell_width x $cell_height um"
+
+cellname create strongarm_sa
+load strongarm_sa
 
 #----------------------------------------------------------------------
 # Devices
 #----------------------------------------------------------------------
 
-# The tail columns of the rows carry li only, which keeps metal 1 away
-# from the p and q drain columns
-set in_params    [list w $width(input) l $length(input) nf 4 viadrn 0]
-set dummy_params [list w $width(input) l $length(input) nf 1]
+# Tail, with a gate head at each end for the two enable stacks
+device Mtail nfet_01v8 [list w $width(tail) l $length(tail) nf 1] 90 0 $row_d_y
 
-device Mtail nfet_01v8 [list w $width(tail) l $length(tail) nf 1] 90 0 $tail_y
+set column_params [list w $width(input) l $length(input) nf 2 topc 1 botc 0]
+set dummy_params  [list w $dummy_w l $dummy_len nf 1 topc 1 botc 0 viasrc 0 viadrn 0]
+set latch_params  [list w $width(latch_n) l $length(latch_n) nf 1 topc 1 botc 0]
 
-# Input quad, one unit of each input device per row, crossed between rows
-device Xrow_d nfet_01v8 [concat $in_params topc 1 botc 0] 0 0 [expr {$row_d + $width(input) / 2.0}]
-device Xrow_u nfet_01v8 [concat $in_params topc 0 botc 1] 0 0 [expr {$row_u + $width(input) / 2.0}]
+foreach {side tag outward inward upright} {-1 l 90h 90 0 1 r 90 90h h} {
+    set sx $side
 
-foreach {side orient latch_orient} {-1 0 90h 1 h 90} {
-    set tag [expr {$side < 0 ? "l" : "r"}]
-    device Xdummy_d$tag nfet_01v8 [concat $dummy_params topc 1 botc 0] $orient \
-        [expr {$side * $dummy_x}] [expr {$row_d + $width(input) / 2.0}]
-    device Xdummy_u$tag nfet_01v8 [concat $dummy_params topc 0 botc 1] $orient \
-        [expr {$side * $dummy_x}] [expr {$row_u + $width(input) / 2.0}]
+    # Row D and Row A, heads outward
+    device Xdummy_$tag nfet_01v8 $dummy_params $outward [expr {$sx * ($dummy_inner + $dummy_w / 2.0)}] $row_d_y
+    device Xcolumn_$tag nfet_01v8 $column_params $outward [expr {$sx * ($gap_half + $width(input) / 2.0)}] $y_mid
 
-    # On its side, with the upper finger's gate head towards the axis
-    device Xlatch_n$tag nfet_01v8 [list w $width(latch_n) l $length(latch_n) nf 2 viadrn 0 viasrc 0] $latch_orient \
-        [expr {$side * $latch_x}] [expr {($latch_bot + $latch_top) / 2.0}]
+    # Row L, heads towards the axis
+    device Xlatch_n$tag nfet_01v8 $latch_params $inward [expr {$sx * ($latch_inner + $width(latch_n) / 2.0)}] $y_lg
 
-    device Xlatch_p$tag pfet_01v8 [list w $width(latch_p) l $length(latch_p) nf 1 topc 0 botc 1] \
-        $orient [expr {$side * $mplp_x}] [expr {$pmos_y + $width(latch_p) / 2.0}]
-
-    # The p (q) and lp (ln) precharge switches overlap on their vdd source
-    foreach {net offset} {lp -1 p 1} {
-        device Xprecharge_$net$tag pfet_01v8 [list w $width(precharge) l $length(precharge) nf 1 topc 1 botc 0] \
-            $orient [expr {$side * ($pre_x + $offset * $pre_step / 2.0)}] [expr {$pmos_y + $width(precharge) / 2.0}]
+    # Row P
+    foreach role $row_p {
+        set heads [expr {$role in {latch_p inverter_p} ? {topc 0 botc 1} : {topc 1 botc 0}}]
+        device X${role}_$tag pfet_01v8 [concat [list w $width($role) l $length($role) nf 1] $heads] $upright \
+            [expr {$sx * $column($role)}] [expr {$row_p_bot + $width($role) / 2.0}]
     }
-
-    device Xinv_p$tag pfet_01v8 [list w $width(inverter_p) l $length(inverter_p) nf 2] \
-        $orient [expr {$side * $inv_x}] [expr {$pmos_y + $width(inverter_p) / 2.0}]
-    device Xinv_n$tag nfet_01v8 [list w $width(inverter_n) l $length(inverter_n) nf 1 topc 0 botc 1] \
-        $orient [expr {$side * $inv_gate}] [expr {($inv_n_bot + $inv_n_top) / 2.0}]
+    device Xinverter_n_$tag nfet_01v8 [list w $width(inverter_n) l $length(inverter_n) nf 1 topc 0 botc 1] $upright \
+        [expr {$sx * $inv_n_x}] [expr {$row_p_bot + $width(inverter_n) / 2.0}]
 }
 
 #----------------------------------------------------------------------
-# Substrate ring and n-well
+# Substrate ring, n-well and tap
 #----------------------------------------------------------------------
 
 set ring_outer [expr {$ring_inner - 0.17}]
 set ring_x     [expr {$axis - ($ring_outer + $ring_inner) / 2.0}]
-set ring_y0    [expr {($ring_outer + $ring_inner) / 2.0}]
 set ring_y1    [expr {$cell_height - $ring_y0}]
 
 foreach {x1 y1 x2 y2} [list -$ring_x $ring_y0 $ring_x $ring_y0 -$ring_x $ring_y1 $ring_x $ring_y1 \
@@ -376,74 +434,17 @@ foreach {x1 y1 x2 y2} [list [expr {-$ring_x + $inset}] $ring_y0 [expr {$ring_x -
     rect mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
 }
 
-rect nwell -$well_x [expr {$pmos_y - 0.5}] $well_x [expr {$tap_top + 0.18}]
+set well_top [expr {$top_inner - 0.13}]
+rect nwell -$well_x [expr {$row_p_bot - 0.5}] $well_x $well_top
 
-# N-tap strip under the vdd rail. The tap stops short of the inverters,
-# whose upper gate heads stand taller than the precharge heads.
-set tap_x [expr {$pre_x + $pre_step + 0.145}]
+# N-tap strip over the precharge heads, short of the inverters
+set tap_x [expr {$column(inverter_p) - [half_diff inverter_p] - 0.28}]
 rect nsd  -$tap_x $tap_bot $tap_x $tap_top
 rect nsc  [expr {-$tap_x + 0.12}] [expr {$vdd_y - 0.085}] [expr {$tap_x - 0.12}] [expr {$vdd_y + 0.085}]
 rect li   [expr {-$tap_x + 0.04}] [expr {$vdd_y - 0.085}] [expr {$tap_x - 0.04}] [expr {$vdd_y + 0.085}]
 rect mcon [expr {-$tap_x + 0.12}] [expr {$vdd_y - 0.085}] [expr {$tap_x - 0.12}] [expr {$vdd_y + 0.085}]
-rect m1   [expr {-$well_x + 0.2}] [expr {$vdd_y - 0.115}] [expr {$well_x - 0.2}] [expr {$cell_height - $ring_inner - 0.03 - 0.14}]
-
-#----------------------------------------------------------------------
-# Gate ties
-#----------------------------------------------------------------------
-
-# Quad heads of each unit joined in poly and li
-foreach y [list $head_d $head_u] {
-    foreach side {-1 1} {
-        set x [expr {$side * $in_pitch}]
-        patch poly $x $y [expr {$in_pitch / 2.0}] 0.165
-        patch li   $x $y [expr {$in_pitch / 2.0 + 0.165}] 0.085
-    }
-}
-
-foreach side {-1 1} {
-    # Dummy gates to their outer diffusion
-    foreach y [list $head_d $head_u] {
-        rect li [expr {$side * ($dummy_x - 0.165)}] [expr {$y - 0.085}] [expr {$side * ($dummy_far + 0.085)}] [expr {$y + 0.085}]
-        mcon [expr {$side * $dummy_far}] $y v
-    }
-
-    # Latch fingers joined beside the inner end, with a second contact
-    rect poly [expr {$side * ($latch_edge - 0.11)}] [expr {$finger_low - $length(latch_n) / 2.0}] \
-        [expr {$side * ($latch_edge - 0.44)}] $finger_high
-    patch pc [expr {$side * $gate_line}] [expr {$finger_high - 0.34}] 0.085 0.085
-
-    # Precharge gate heads merged into one bar
-    patch poly [expr {$side * $pre_x}] $pre_head [expr {$pre_step / 2.0 + 0.165}] 0.165
-    patch li   [expr {$side * $pre_x}] $pre_head [expr {$pre_step / 2.0 + 0.165}] 0.085
-
-    # Inverter p-fet fingers joined under the diffusion, and on to the n-fet
-    rect poly [expr {$side * $inv_gate}] [expr {$pmos_y - 0.31}] \
-        [expr {$side * ($inv_gate - $inv_step - $length(inverter_p) / 2.0)}] [expr {$pmos_y - 0.08}]
-    rect poly [expr {$side * ($inv_gate - $length(inverter_n) / 2.0)}] $inv_n_top \
-        [expr {$side * ($inv_gate + $length(inverter_n) / 2.0)}] [expr {$pmos_y - 0.3}]
-}
-
-#----------------------------------------------------------------------
-# Tail
-#----------------------------------------------------------------------
-# The lower row's sources drop straight onto the tail drain. The upper
-# row's sources meet on an li bar above the row and come down through
-# the outer source columns.
-
-rect li [expr {-$tail_half - 0.02}] $ring_y0 [expr {$tail_half + 0.02}] $tail_source
-rect m1 -$tail_half [expr {$tail_drain - 0.115}] $tail_half $strap_high
-rect m1 [expr {-$tail_strap - 0.115}] $strap_low [expr {$tail_strap + 0.115}] $strap_high
-foreach x [list -$tail_strap 0 $tail_strap] {
-    rect m1 [expr {$x - 0.115}] $strap_low [expr {$x + 0.115}] [expr {$row_d + 0.2}]
-    mcon $x [expr {$row_d + 0.175}] [expr {$x == 0 ? "v" : "h"}]
-    rect li [expr {$x - 0.085}] [expr {$row_u_top - 0.1}] [expr {$x + 0.085}] $bar_high
-}
-foreach x [list -$tail_strap $tail_strap] {
-    mcon $x [expr {$row_d_top - 0.175}] h
-    mcon $x [expr {$row_u + 0.175}] h
-    rect m1 [expr {$x - 0.115}] [expr {$row_d_top - 0.29}] [expr {$x + 0.115}] [expr {$row_u + 0.29}]
-}
-rect li [expr {-$tail_strap - 0.085}] $bar_low [expr {$tail_strap + 0.085}] $bar_high
+set rail_x [expr {$column(inverter_p) - [stripe $length(inverter_p)] + 0.115}]
+rect m1 -$rail_x [expr {$vdd_y - 0.115}] $rail_x [expr {$vdd_y + 0.115}]
 
 #----------------------------------------------------------------------
 # Crossings
@@ -452,26 +453,22 @@ rect li [expr {-$tail_strap - 0.085}] $bar_low [expr {$tail_strap + 0.085}] $bar
 # from the lower track on the right to the upper track on the left takes
 # the bridge layer across the axis, and its partner draws the mirrored
 # outline on the base layer, so the two differ only in layer there.
-#
-# Magic's extraction couples each wire to every facing edge of its own
-# layer within 8 um, so the bridge net still differs from its partner in
-# what it sees. The Balance section below evens this out.
 
-proc crossing {base bridge via step low high right_end left_end} {
+proc crossing {base bridge via step low high right_end left_end {width 0.33}} {
     set middle [expr {($low + $high) / 2.0}]
     set base_width [expr {$base eq "m2" ? 0.26 : 0.23}]
     set back [expr {-$step}]
 
     seg $base $right_end $low $step $low $base_width
     $via $step $low
-    zigzag $bridge $step $low $middle $high 0.33
+    zigzag $bridge $step $low $middle $high $width
     $via $back $high
     seg $base $back $high $left_end $high $base_width
 
     # Partner outline. Under a metal 1 bridge the partner takes whole
     # vias as its pads, so that only the zigzag differs in layer.
     seg $base [expr {-$right_end}] $low $back $low $base_width
-    zigzag $base $back $low $middle $high 0.33
+    zigzag $base $back $low $middle $high $width
     if {$bridge eq "m1"} {
         $via $back $low
         $via $step $high
@@ -500,151 +497,180 @@ proc via1_down {x y} {
     via1 $x $y h
 }
 
-# inp and inn between the rows. Each runs on metal 1 with one li hop of
-# nearly the same length, so that both see the same series resistance:
-# inn's hop passes under inp, and inp's hop lies in its own horizontal.
-set gate_in  0.38
-set gate_out 0.75
-set gate_end -0.05
-foreach {x y direction} [list $gate_in $head_d h $gate_in $gate_high v -$gate_in $gate_high h -$gate_in $head_u h] {
-    mcon $x $y $direction
-}
-seg m1 $gate_in $head_d $gate_in $gate_high 0.23
-seg li $gate_in $gate_high -$gate_in $gate_high 0.17
-seg m1 -$gate_in $gate_high -$gate_in $head_u 0.23
-foreach {x y direction} [list -$gate_out $head_d h $gate_end $gate_low h $gate_out $gate_low v $gate_out $head_u h] {
-    mcon $x $y $direction
-}
-seg m1 -$gate_out $head_d -$gate_out $gate_low 0.23
-seg m1 -$gate_out $gate_low $gate_end $gate_low 0.23
-seg li $gate_end $gate_low $gate_out $gate_low 0.17
-seg m1 $gate_out $gate_low $gate_out $head_u 0.23
 
-# p and q, from the lower row drains to the upper row drains
-set pq_low  [expr {$row_d_top - 0.2}]
-set pq_high [expr {$row_u + 0.2}]
+# p and q between the columns: from the lower row of the far column to
+# the upper row of the near one
+set pq_via  [expr {$gap_half + 0.2}]
+set pq_step 0.3
+# The lower track stands above the lower row, clear of the input
+# crossing's metal 3 below
+set pq_low [expr {$y_bot + 0.15}]
 foreach side {-1 1} {
-    via1 [expr {$side * $in_pitch}] $pq_low h
-    via1 [expr {$side * $in_pitch}] $pq_high h
+    via1 [expr {$side * $pq_via}] $y_bot h
+    via1 [expr {$side * $pq_via}] $y_top h
+    seg m2 [expr {$side * $pq_via}] $y_bot [expr {$side * $pq_via}] $pq_low 0.26
 }
-crossing m2 m3 via2_up $twist $pq_low $pq_high $in_pitch [expr {-$in_pitch}]
+crossing m2 m3 via2_up $pq_step $pq_low $y_top $pq_via -$pq_via
 
-# ln and lp, from the drain risers to the gate line of the far half
-crossing m2 m1 via1_down $cross_step $cross_low $cross_high $riser_x -$gate_line
+# lp and ln, from the far gate line to the drain riser of the near half
+crossing m2 m1 via1_down $cross_step $cross_low $cross_high $gate_x -$riser_x
 foreach side {-1 1} {
-    via1 [expr {$side * $gate_line}] $cross_high h
-    mcon [expr {$side * $gate_line}] $cross_high h
+    mcon [expr {$side * $gate_x}] $cross_low v
+    via1 [expr {$side * $gate_x}] $cross_low v
+    via1 [expr {$side * $riser_x}] $cross_high h
 }
+
+#----------------------------------------------------------------------
+# Tail
+#----------------------------------------------------------------------
+# The middle rows of both columns drop through the gap on two risers,
+# which meet on a bar below the quad and come down to the tail drain.
+
+set riser_tail [expr {$gap_half - 0.28}]
+set tail_bar   [expr {$row_a_bot - 0.14}]
+foreach side {-1 1} {
+    set x [expr {$side * $riser_tail}]
+    rect m1 [expr {$side * $gap_half}] [expr {$y_mid - 0.115}] [expr {$x - $side * 0.115}] [expr {$y_mid + 0.115}]
+    rect m1 [expr {$x - 0.115}] [expr {$tail_bar - 0.115}] [expr {$x + 0.115}] $y_mid
+}
+rect m1 [expr {-$riser_tail - 0.115}] [expr {$tail_bar - 0.115}] [expr {$riser_tail + 0.115}] [expr {$tail_bar + 0.115}]
+rect m1 -$tail_half $tail_drain $tail_half $tail_bar
+rect li [expr {-$tail_half - 0.02}] $ring_y0 [expr {$tail_half + 0.02}] $tail_source
+rect m1 -$tail_half $ring_y0 $tail_half $tail_source
 
 #----------------------------------------------------------------------
 # Half routes
 #----------------------------------------------------------------------
 
+set dummy_outer $col_outer
+# The upper run passes between the enable stacks at the tail heads and
+# the quad's lower row
+set y_in_a [expr {$y_bot - 0.415}]
+if {$y_in_a - $row_d_y < 0.43 - 1e-6} {
+    fail "$sizes_path: no room for the input run between the tail and the quad"
+}
+
 foreach side {-1 1} {
-    # Upper row drain up to the latch source rows, which meet at the outer end
-    set x [expr {$side * $in_pitch}]
-    seg m1 $x [expr {$row_u_top - 0.1}] $x $row_p 0.23
-    rect m1 [expr {$side * $latch_edge}] [expr {$row_p - 0.115}] [expr {$x - $side * 0.115}] [expr {$row_p + 0.115}]
-    mcon [expr {$side * ($latch_edge + 0.175)}] $row_p h
-    foreach y [list $row_p $row_pt] {
-        mcon [expr {$side * ($latch_outer - 0.175)}] $y h
-        rect m1 [expr {$side * ($latch_outer - 0.1)}] [expr {$y - 0.115}] [expr {$side * ($p_column + 0.115)}] [expr {$y + 0.115}]
-    }
-    seg m1 [expr {$side * $p_column}] $row_p [expr {$side * $p_column}] [expr {$pmos_y + 0.3}] 0.23
+    # Dummy gate and rows tied together at the outer end, and to the ring
+    set x [expr {$side * $dummy_outer}]
+    set bottom_row [expr {$row_d_y - [stripe $dummy_len]}]
+    set top_row    [expr {$row_d_y + [stripe $dummy_len]}]
+    rect li [expr {$x - $side * 0.1}] [expr {$bottom_row - 0.085}] [expr {$x + $side * 0.36}] [expr {$top_row + 0.085}]
+    rect li [expr {$side * ($dummy_inner - 0.02)}] $ring_y0 [expr {$x + $side * 0.36}] $bottom_row
+
+    # p (q) from the quad's upper row up to the latch source row
+    rect m1 [expr {$side * $latch_inner}] $y_top [expr {$side * ($latch_inner + 0.23)}] $y_ls
 
     # Gate line from the NMOS latch head to the PMOS latch head
-    rect li [expr {$side * ($gate_line - 0.085)}] [expr {$finger_high - 0.34 - 0.165}] \
-        [expr {$side * ($gate_line + 0.085)}] [expr {$pmos_y - 0.235}]
+    rect li [expr {$side * ($gate_x - 0.11)}] [expr {$y_lg - 0.085}] [expr {$side * ($column(latch_p) + 0.085)}] [expr {$cross_high + 0.085}]
 
-    # Drain riser to the PMOS latch and the lp (ln) precharge switch
-    mcon [expr {$side * $riser_x}] $row_lp h
-    via1 [expr {$side * $riser_x}] $row_lp h
-    seg m2 [expr {$side * $riser_x}] $row_lp [expr {$side * $riser_x}] [expr {$pmos_y + 0.25}] 0.26
-    seg m2 [expr {$side * $riser_x}] [expr {$pmos_y + 0.25}] [expr {$side * $mplp_outer}] [expr {$pmos_y + 0.25}] 0.26
-    via1 [expr {$side * $mplp_outer}] [expr {$pmos_y + 0.25}] v
-    seg m1 [expr {$side * $mplp_outer}] [expr {$pmos_y + 0.3}] [expr {$side * ($pre_x - $pre_step)}] [expr {$pmos_y + 0.3}] 0.23
+    # lp (ln): drain riser, the lp bar joining the latch and precharge drains,
+    # and the line to the inverter gates
+    set x [expr {$side * $riser_x}]
+    rect m1 [expr {$x - 0.115}] $y_ld [expr {$x + 0.115}] [expr {$row_p_bot + 0.23}]
+    set drain_latch_p [expr {$side * ($column(latch_p) + [stripe $length(latch_p)])}]
+    set drain_pre     [expr {$side * ($column(precharge) - [stripe $length(precharge)])}]
+    rect m1 [expr {$drain_latch_p - $side * 0.115}] $row_p_bot [expr {$drain_pre + $side * 0.115}] [expr {$row_p_bot + 0.23}]
+    set inv_n_head [expr {$row_p_bot - $n_head}]
+    seg m1 $x $cross_high [expr {$side * $column(inverter_p)}] $cross_high 0.23
+    mcon [expr {$side * $column(inverter_p)}] $cross_high h
+    rect m1 [expr {$side * $column(inverter_p)}] [expr {$cross_high - 0.115}] [expr {$side * $inv_n_x}] [expr {$cross_high + 0.115}]
+    rect m1 [expr {$side * ($inv_n_x - 0.115)}] $cross_high [expr {$side * ($inv_n_x + 0.115)}] $inv_n_head
+    mcon [expr {$side * $inv_n_x}] $inv_n_head h
 
-    # Drain row out to the inverter gate
-    mcon [expr {$side * $out_via}] $row_lp v
-    via1 [expr {$side * $out_via}] $row_lp h
-    rect m2 [expr {$side * $out_via}] [expr {min($row_lp, $inv_n_head) - 0.13}] \
-        [expr {$side * $inv_land}] [expr {max($row_lp, $inv_n_head) + 0.13}]
-    rect li [expr {$side * ($inv_land - 0.085)}] [expr {$inv_n_head - 0.085}] [expr {$side * $inv_gate}] [expr {$inv_n_head + 0.085}]
-    via1 [expr {$side * $inv_land}] $inv_n_head h
-    mcon [expr {$side * $inv_land}] $inv_n_head h
+    # p (q) to its precharge switch
+    if {$pq_switches} {
+        set x [expr {$side * ($column(precharge_pq) + [stripe $length(precharge_pq)])}]
+        via1 $x $y_ls v
+        seg m2 $x $y_ls $x [expr {$row_p_bot + 0.2}] 0.26
+        via1 $x [expr {$row_p_bot + 0.2}] v
+    }
 
     # Supply to the p-fet sources
-    foreach x [list $mplp_inner $pre_x [expr {$inv_x - $inv_step}] [expr {$inv_x + $inv_step}]] {
-        seg m1 [expr {$side * $x}] [expr {$pmos_y + 0.1}] [expr {$side * $x}] $vdd_y 0.23
+    foreach {role sense} [list latch_p -1 precharge 1 inverter_p -1] {
+        set x [expr {$side * ($column($role) + $sense * [stripe $length($role)])}]
+        seg m1 $x [expr {$row_p_bot + 0.1}] $x $vdd_y 0.23
+    }
+    if {$pq_switches} {
+        set x [expr {$side * ($column(precharge_pq) - [stripe $length(precharge_pq)])}]
+        seg m1 $x [expr {$row_p_bot + 0.1}] $x $vdd_y 0.23
     }
 
-    # Dummies and inverter source to the ring
-    foreach x [list $dummy_near $dummy_far] {
-        seg m1 [expr {$side * $x}] $ring_y0 [expr {$side * $x}] [expr {$row_u_top - 0.1}] 0.23
+    # Enable: precharge heads joined in li, and a stack down from the trunk
+    set clock [expr {$side * $clock_x}]
+    rect li [expr {$side * ($column(precharge) - 0.165)}] [expr {$pre_head - 0.085}] [expr {$clock + $side * 0.085}] [expr {$pre_head + 0.085}]
+    if {$pq_switches} {
+        rect li [expr {$side * ($column(precharge_pq) - 0.085)}] [expr {$pq_head - 0.085}] [expr {$side * ($column(precharge_pq) + 0.085)}] [expr {$pre_head + 0.085}]
     }
-    rect li [expr {$side * ($inv_n_source - 0.085)}] [expr {$inv_n_bot + 0.07}] \
-        [expr {$side * $ring_x}] [expr {$inv_n_top - 0.07}]
+    stack $clock $pre_head v
+    set head_stack [expr {$side * ($tail_head + 0.22)}]
+    rect li [expr {$side * $tail_head}] [expr {$row_d_y - 0.085}] [expr {$head_stack + $side * 0.085}] [expr {$row_d_y + 0.085}]
+    stack $head_stack $row_d_y v h
+    seg m4 $head_stack $row_d_y $clock $row_d_y 0.3
+    seg m4 $clock $row_d_y $clock $pre_head 0.3
 
-    # Output between grounded shields
+    # Inverter n-fet source to the ring, drains joined, output between
+    # grounded shields
+    set x_source [expr {$side * ($inv_n_x + [stripe $length(inverter_n)])}]
+    rect li [expr {$x_source - 0.085}] [expr {$row_p_bot + 0.07}] [expr {$side * $ring_x}] [expr {$row_p_bot + $width(inverter_n) - 0.07}]
+    set x_drain_p [expr {$side * ($column(inverter_p) + [stripe $length(inverter_p)])}]
+    set x_drain_n [expr {$side * ($inv_n_x - [stripe $length(inverter_n)])}]
+    rect m1 [expr {$x_drain_p - $side * 0.115}] [expr {$out_y - 0.115}] [expr {$x_drain_n + $side * 0.115}] [expr {$out_y + 0.115}]
     set edge [expr {$side * $axis}]
-    set drain [expr {($inv_n_drain + $inv_x) / 2.0}]
-    rect m1 [expr {$side * ($drain - 0.125)}] [expr {$inv_n_bot + 0.1}] [expr {$side * ($drain + 0.125)}] [expr {$pmos_y + 0.4}]
-    via1 [expr {$side * $drain}] $out_y v
-    rect m2 [expr {$side * ($drain - 0.13)}] [expr {$out_y - 0.13}] $edge [expr {$out_y + 0.13}]
+    set out_via [expr {($x_drain_p + $x_drain_n) / 2.0}]
+    via1 $out_via $out_y v
+    rect m2 [expr {$out_via - $side * 0.13}] [expr {$out_y - 0.13}] $edge [expr {$out_y + 0.13}]
     foreach offset {-0.42 0.42} {
         set y [expr {$out_y + $offset}]
-        rect m2 [expr {$side * ($drain - 0.2)}] [expr {$y - 0.07}] $edge [expr {$y + 0.07}]
+        rect m2 [expr {$out_via - $side * 0.2}] [expr {$y - 0.07}] $edge [expr {$y + 0.07}]
         via1 [expr {$side * $ring_x}] $y h
     }
 }
 
-#----------------------------------------------------------------------
-# Balance
-#----------------------------------------------------------------------
-# The crossings leave p and q, and lp and ln, unequal in what they couple
-# to, and a few aF of such imbalance move the trip point by a tenth of a
-# millivolt. Two plates, sized by extraction and by simulation of the
-# trip point at tt, ss_cold and ff_hot, even this out: lp runs a metal 2
-# plate along the p return, and q gains a metal 1 stub under its own
-# return. Retune both lengths after any change to the floorplan.
+# The two enable trunks meet across the tail
+seg m4 -$tail_head $row_d_y $tail_head $row_d_y 0.3
 
-set balance_lp 0.64
-set balance_q  0.21
-rect m2 [expr {-$p_column - 0.115}] $row_lp [expr {-$p_column + 0.115}] [expr {$row_lp + 0.13 + $balance_lp}]
-rect m1 [expr {$p_column - 0.115}] [expr {$row_p - 0.115 - $balance_q}] [expr {$p_column + 0.115}] $row_p
+# Input gates: each input's two heads sit at opposite ends of the quad,
+# joined by a metal 2 run over the dummies. The runs cross once.
+set far_x $gate_far
 
-#----------------------------------------------------------------------
-# Clock
-#----------------------------------------------------------------------
-# A metal 4 trunk on each side, clear of the crossings on the axis, so
-# that the clock edge couples into both halves alike.
+# inp: upper head on the left, lower head on the right
+mcon -$in_head $y_upf v
+seg m1 -$in_head $y_upf -$far_x $y_upf 0.23
+seg m1 -$far_x $y_upf -$far_x $y_in_a 0.23
+via1 -$far_x $y_in_a h
+seg m2 -$far_x $y_in_a $in_head $y_in_a 0.26
+via1 $in_head $y_in_a h
+seg m1 $in_head $y_in_a $in_head $y_lowf 0.23
+mcon $in_head $y_lowf v
 
-foreach side {-1 1} {
-    set x [expr {$side * $clk_x}]
-    stack [expr {$side * $tail_head}] $tail_y
-    stack $x $pre_head h
-    seg m4 [expr {$side * $tail_head}] $tail_y $x $tail_y 0.3
-    seg m4 $x $tail_y $x $pre_head 0.3
-    rect li [expr {$x + $side * 0.085}] [expr {$pre_head - 0.085}] [expr {$side * ($pre_x + $pre_step / 2.0)}] [expr {$pre_head + 0.085}]
-}
+# inn: lower head on the left, upper head on the right
+mcon -$in_head $y_lowf v
+seg m1 -$in_head $y_lowf -$in_head $y_in_b 0.23
+via1 -$in_head $y_in_b h
+seg m2 -$in_head $y_in_b $far_x $y_in_b 0.26
+via1 $far_x $y_in_b h
+seg m1 $far_x $y_in_b $far_x $y_upf 0.23
+seg m1 $far_x $y_upf $in_head $y_upf 0.23
+mcon $in_head $y_upf v
 
 #----------------------------------------------------------------------
 # Labels
 #----------------------------------------------------------------------
 
-pin clk  m4 -$clk_x [expr {($row_d + $row_u_top) / 2.0}] 1 input
-pin inp  m1 -$gate_in $head_u 2 input
-pin inn  m1 $gate_out $gate_high 3 input
+pin clk  m4 -$clock_x [expr {($row_d_y + $pre_head) / 2.0}] 1 input
+pin inp  m2 [expr {-$far_x + 0.2}] $y_in_a 2 input
+pin inn  m2 [expr {$far_x - 0.2}] $y_in_b 3 input
 pin outp m2 [expr {-$axis + 0.1}] $out_y 4 output
 pin outn m2 [expr {$axis - 0.1}] $out_y 5 output
 pin vdd  m1 0 $vdd_y 6 inout
 pin vss  m1 0 [expr {$ring_y0 - 0.1}] 7 inout
 
-net_label p    m1 -$in_pitch [expr {($row_u_top + $row_p) / 2.0}]
-net_label q    m1 $in_pitch [expr {($row_u_top + $row_p) / 2.0}]
-net_label lp   m2 -$riser_x [expr {($row_lp + $cross_low) / 2.0}]
-net_label ln   m2 $riser_x [expr {($row_lp + $cross_low) / 2.0}]
-net_label tail m1 0.6 [expr {($strap_low + $strap_high) / 2.0}]
+net_label p    m1 [expr {-$latch_inner - 0.115}] [expr {($y_top + $y_ls) / 2.0}]
+net_label q    m1 [expr {$latch_inner + 0.115}] [expr {($y_top + $y_ls) / 2.0}]
+net_label lp   m1 -$riser_x [expr {($y_ld + $cross_high) / 2.0}]
+net_label ln   m1 $riser_x [expr {($y_ld + $cross_high) / 2.0}]
+net_label tail m1 0 [expr {($tail_drain + $tail_bar) / 2.0}]
 
 #----------------------------------------------------------------------
 # Output

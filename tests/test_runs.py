@@ -9,7 +9,7 @@ import pytest
 import decks
 from zinlatch import runs, spec
 
-SIZES = decks.ROOT / "sizes" / "strongarm_sa.toml"
+SIZES = decks.ROOT / "sizes" / "strongarm_sa.first_cut.toml"
 CORNERS = {corner["name"]: corner for corner in spec.load(decks.ROOT / "specs" / "strongarm.toml").corners}
 
 SUBCKT = """.subckt strongarm_sa clk inp inn outp outn vdd vss

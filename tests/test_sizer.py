@@ -100,7 +100,7 @@ def test_weak_reset_without_pq_switches_is_refused(inputs):
 
 def test_first_cut_with_pq_switches_meets_the_history_rule(inputs):
     # the first cut keeps its p/q switches and has 0.6 um lp/ln switches
-    figures, margins = sizer.judge(inputs, decks.ROOT / "sizes" / "strongarm_sa.toml")
+    figures, margins = sizer.judge(inputs, decks.ROOT / "sizes" / "strongarm_sa.first_cut.toml")
     assert not [row for row, corner, margin in sizer.missed(margins) if row == "history"]
 
 
@@ -256,7 +256,7 @@ def test_area_estimate_against_a_hand_footprint(inputs):
     table = {"tail": {"w": 1.0, "l": 0.15, "nf": 1}, "input": {"w": 2.0, "l": 0.3, "nf": 2}}
     hand = (1.0 + 0.58) * (0.15 + 0.64) + 2 * 2 * (1.0 + 0.58) * (0.3 + 0.64)
     assert sizer.area(inputs, table) == pytest.approx(hand)
-    assert inputs.area_factor == pytest.approx(92.16 / sizer.area(inputs, dict(sizes.load(decks.ROOT / "sizes" / "strongarm_sa.toml"))))
+    assert inputs.area_factor == pytest.approx(92.16 / sizer.area(inputs, dict(sizes.load(decks.ROOT / "sizes" / "strongarm_sa.first_cut.toml"))))
 
 
 def test_load_energy_is_c_v_squared(inputs):

@@ -9,7 +9,7 @@ import decks
 from zinlatch import benches, runs, spec, spice, split
 from zinlatch import wiring as wiring_table
 
-SIZES = decks.ROOT / "sizes" / "strongarm_sa.toml"
+SIZES = decks.ROOT / "sizes" / "strongarm_sa.first_cut.toml"
 TWO_STEP = decks.CASES / "strongarm_sa_two_step.toml"
 SPEC = decks.ROOT / "specs" / "strongarm.toml"
 GRID = decks.ROOT / "specs" / "strongarm_grid_two_step.toml"
