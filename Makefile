@@ -57,7 +57,7 @@ build/gds/$(CELL).gds build/lef/$(CELL).lef: layout/$(CELL).tcl $(SIZES)
 	mkdir -p build/gds build/lef build/mag
 	rm -f build/gds/$(CELL).gds build/lef/$(CELL).lef
 	# Magic exits 0 after a Tcl error, so the check is on the files written.
-	$(MAGIC) layout/$(CELL).tcl > build/mag/$(CELL).log 2>&1 \
+	SIZES=$(SIZES) $(MAGIC) layout/$(CELL).tcl > build/mag/$(CELL).log 2>&1 \
 	  && test -s build/gds/$(CELL).gds && test -s build/lef/$(CELL).lef \
 	  || (tail -20 build/mag/$(CELL).log; exit 1)
 

@@ -371,6 +371,14 @@ set half_width [expr {max($gate_far + 0.115 + 0.14 + 0.325 - $diff_gap - $ring_i
 set cell_width  [expr {2 * [ceil_grid $half_width]}]
 set axis        [expr {$cell_width / 2.0}]
 set top_inner   [expr {max($tap_top + 0.18, $row_p_bot + $p_tall + 0.31) + 0.13}]
+
+# Magic's GDS output closes implant gaps under 0.37 um, so the p+
+# implant of the tallest p-fet merges with the ring's below that. A gap
+# of 0.37 to 0.38 um would stay open under the 0.38 um spacing rule.
+set implant_gap [expr {($top_inner - 0.125) - ($row_p_bot + $p_tall + 0.125)}]
+if {$implant_gap >= 0.37 - 1e-9 && $implant_gap < 0.38} {
+    set top_inner [expr {$top_inner + 0.38 - $implant_gap}]
+}
 set cell_height [ceil_grid [expr {$top_inner + $ring_inner}]]
 puts "strongarm_sa.tcl: outline $cell_width x $cell_height um"
 

@@ -1,0 +1,57 @@
+#----------------------------------------------------------------------
+# layout_smallest.toml   every width at the sizer's lower bound
+#----------------------------------------------------------------------
+# Input of the layout generator's range tests, written by hand.
+
+cell = "strongarm_sa"
+
+[topology]
+pq_precharge = true
+
+[tail]
+model = "nfet_01v8"
+w     = 0.70
+l     = 0.15
+nf    = 1
+
+[input]
+model = "nfet_01v8"
+w     = 2.00
+l     = 0.3
+nf    = 2
+
+[latch_n]
+model = "nfet_01v8"
+w     = 2.00
+l     = 0.15
+nf    = 1
+
+[latch_p]
+model = "pfet_01v8"
+w     = 0.42
+l     = 0.15
+nf    = 1
+
+[precharge]
+model = "pfet_01v8"
+w     = 0.42
+l     = 0.15
+nf    = 1
+
+[precharge_pq]
+model = "pfet_01v8"
+w     = 0.42
+l     = 0.15
+nf    = 1
+
+[inverter_p]
+model = "pfet_01v8"
+w     = 1.00
+l     = 0.15
+nf    = 1
+
+[inverter_n]
+model = "nfet_01v8"
+w     = 0.42
+l     = 0.15
+nf    = 1
