@@ -11,7 +11,7 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BENCHES   = decision offset
 
-.PHONY: all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front test signoff check clean
+.PHONY: FORCE all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front test signoff check clean
 
 all: views benches sized
 
@@ -21,9 +21,16 @@ views: netlist gds lef
 # Schematic and netlist
 #----------------------------------------------------------------------
 
+# The views follow the sizes file named last, not only its date
+build/sizes.path: FORCE
+	mkdir -p build
+	echo '$(SIZES)' | cmp -s - $@ || echo '$(SIZES)' > $@
+
+FORCE:
+
 schematic: build/xschem/$(CELL).sch
 
-build/xschem/$(CELL).sch build/xschem/$(CELL).sym: $(SIZES) zinlatch/writer.py zinlatch/sizes.py
+build/xschem/$(CELL).sch build/xschem/$(CELL).sym: $(SIZES) build/sizes.path zinlatch/writer.py zinlatch/sizes.py
 	$(PYTHON) -m zinlatch.writer $(SIZES) --out build/xschem
 
 netlist: build/netlist/$(CELL).spice
@@ -53,7 +60,7 @@ gds: build/gds/$(CELL).gds
 
 lef: build/lef/$(CELL).lef
 
-build/gds/$(CELL).gds build/lef/$(CELL).lef: layout/$(CELL).tcl $(SIZES)
+build/gds/$(CELL).gds build/lef/$(CELL).lef: layout/$(CELL).tcl $(SIZES) build/sizes.path
 	mkdir -p build/gds build/lef build/mag
 	rm -f build/gds/$(CELL).gds build/lef/$(CELL).lef
 	# Magic exits 0 after a Tcl error, so the check is on the files written.

@@ -1,7 +1,7 @@
 Design review findings of strongarm_sa
 ======================================
 
-Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, a review of the revised plan gave the findings T1 to T5. The circuit changes of attempts 2 and 3 added the failing cases U1 to U6. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, a review of the revised plan gave the findings T1 to T5. The circuit changes of attempts 2 and 3 added the failing cases U1 to U6. Section 5 gives the drawn point's figures for R5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 1 First review
 --------------
@@ -40,8 +40,8 @@ The findings of the first review are listed in the following table.
    * - R5
      - high
      - 0.1 fF on ``p`` alone moves the trip point by tens of mV, and a dummy gated to vss on a diffusion of ``p`` is an extra device.
-     - ``p``/``q`` and ``lp``/``ln`` are drawn as mirror images, and dummies are tied wholly to vss. The extracted capacitances are compared in the first-cut sizing note.
-     - First-cut sizing note, section 5. The symmetry report is ``zinlatch:layoutcheck``.
+     - ``p``/``q`` and ``lp``/``ln`` are drawn as mirror images that cross once each, and dummies are tied wholly to vss. The drawn point's extracted capacitances and trip points are in section 5. Its crossing of ``p`` and ``q`` leaves 81.5 aF more on ``p`` and a trip point of +3.9 to +6.0 mV.
+     - Section 5, and the first-cut sizing note, section 5. The mean is listed under ``strongarm:spec:offset``. The symmetry report is ``zinlatch:layoutcheck``.
    * - R6
      - high
      - An offset search fixed at +-100 mV pins at its end when a fault moves the trip point by hundreds of mV, so the fault goes unseen.
@@ -135,7 +135,7 @@ The findings of the review of the revised plan are listed in the following table
      - medium
      - The common-centroid input pair needs at least two fingers a device, which the study's best point did not have.
      - The input pair has at least two fingers a device, as a fixed setting of the sizer, and more where a finger would pass 4 um. The sizer refuses a sizes file with one finger in the input pair.
-     - ``tests/test_sizer.py``: the sizer writes two fingers at 0.84 and at 8 um, four at 8.2 um, the committed point has two, and a one-finger input pair is refused.
+     - ``tests/test_sizer.py``: the sizer writes two fingers at 0.84 and at 8 um, four at 8.2 um, the committed point has two, and a one-finger input pair is refused. The layout draws two fingers a device as a quad of two columns, and refuses any other count (``tests/test_layout.py``).
    * - T5
      - medium
      - Referral factors cached once go stale when the tail or latch moves, and factors simulated inside SLSQP give useless gradients.
@@ -180,3 +180,52 @@ Attempt 2 of the feasibility page adds a strong tail on an enable that two inver
      - Measured: attempt 3 fails on this and is not kept.
      - Feasibility page, section 8, and ``doc/feasibility/strongarm_sa.attempt3_isolation.rst``.
 
+5 The drawn point
+-----------------
+
+The extracted wiring of the matched nets of the block's drawing is listed in the following table. It comes from ``python3 -m zinlatch.wiring`` and from the net-to-net sums of the same netlist, the tt extraction of ``signoff run signoff/strongarm.toml``, device junctions excluded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - First net (fF)
+     - Second net (fF)
+     - Difference (aF)
+     - Largest parts (aF)
+   * - p, q
+     - 3.319
+     - 3.238
+     - +81.5
+     - to vss +71, to the tail -33, to the far latch node +18, to the input gates +18, to its own latch node -13, to clk +11
+   * - lp, ln
+     - 3.496
+     - 3.517
+     - -20.5
+     - to the far integration node -18, to its own integration node -13, to vss +7
+
+The trip point of the extracted block with nominal devices, and the mean of the 40 samples on signoff's seeds, are listed in the following table. Both come from the offset row of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point, nominal devices (mV)
+     - Mean of 40 samples (mV)
+   * - tt
+     - +4.98
+     - +5.26
+   * - ss_cold
+     - +3.98
+     - +4.28
+   * - ss_hot
+     - +3.93
+     - not run
+   * - ff_cold
+     - +6.03
+     - not run
+   * - ff_hot
+     - +6.03
+     - +6.43
+
+The positive trip point follows the larger ``p``: ``p`` falls more slowly than ``q``, so ``inp`` must lead by a few millivolts. The imbalance comes from the one crossing of ``p`` and ``q`` between the quad's columns, where ``p`` takes metal 3 and ``q`` metal 2 along mirrored outlines. Drawing that crossing mirrored once, with ``q`` on metal 3, turned the difference to -82.0 aF, with every part's sign turned (feasibility page, section 11.3). The first cut evened out the same kind of imbalance with two plates tuned by hand, which the drawn point does not repeat.

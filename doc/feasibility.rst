@@ -1,7 +1,7 @@
 Feasibility of strongarm_sa
 ===========================
 
-The sizer, ``zinlatch.sizer``, sizes the StrongARM amplifier from hand equations whose device figures come from the project's gm/ID tables, whose offset comes from the project's per-finger mismatch fit, and whose referral factors, delay and energy are held to schematic simulations on a grid. It then refines the point with SLSQP, meets delay, history and offset, and minimises energy. This page gives the sizer's method, its point, the front that it finds, the three recorded attempts of the plan and the point that the block carries, with the rows that the attempts leave out of reach. Every figure names the run that made it. All runs are schematic runs with the wiring of the last extraction added as grounded capacitors in the testbench, and with every finger written as its own device with its own mismatch draw, as extraction writes it.
+The sizer, ``zinlatch.sizer``, sizes the StrongARM amplifier from hand equations whose device figures come from the project's gm/ID tables, whose offset comes from the project's per-finger mismatch fit, and whose referral factors, delay and energy are held to schematic simulations on a grid. It then refines the point with SLSQP, meets delay, history and offset, and minimises energy. This page gives the sizer's method, its point, the front that it finds, the three recorded attempts of the plan and the point that the block carries, with the rows that the attempts leave out of reach, and the drawn point's figures after extraction. Every figure names the run that made it. All runs are schematic runs with the wiring of the last extraction added as grounded capacitors in the testbench, and with every finger written as its own device with its own mismatch draw, as extraction writes it.
 
 1 Method
 --------
@@ -27,7 +27,7 @@ The sizer reads the files listed in the following table. Each is committed and e
      - Per-finger fit of sigma(delta VT)
      - ``make mismatch``
    * - ``data/wiring_strongarm_sa.csv``
-     - Wiring capacitance of each net of the extracted first cut
+     - Wiring capacitance of each net of the extracted layout
      - ``make wiring``
    * - ``data/referral_strongarm_sa.csv``
      - Simulated referral factors, delay, energy, start level of ``p`` and ``q`` and history on the grid
@@ -36,7 +36,7 @@ The sizer reads the files listed in the following table. Each is committed and e
      - The same for the two-step tail
      - ``make referral-two-step``, from ``specs/strongarm_grid_two_step.toml`` and ``sizes/strongarm_sa.base_two_step.toml``
 
-The wiring table gives 2.76 fF on ``p``, 2.77 fF on ``q``, 3.40 fF on ``lp`` and ``ln``, 3.00 fF on ``tail`` and 3.63 fF on ``clk``, from the extracted first cut of ``signoff run``. The device figures hold, besides the figures of the hand equations, the saturation current and gate capacitance of each device kind at 0.15, 0.2, 0.25 and 0.3 um, for the delay stage of section 1.5.
+The wiring table gives 3.31 fF on ``p``, 3.23 fF on ``q``, 3.48 fF on ``lp``, 3.50 fF on ``ln``, 2.43 fF on ``tail`` and 4.30 fF on ``clk``, from ``signoff run`` on the first drawing of the sizer's point (section 11). Sections 5 to 10 were made with the table of the extracted first cut, 2.76 fF on ``p``, 2.77 fF on ``q``, 3.40 fF on ``lp`` and ``ln``, 3.00 fF on ``tail`` and 3.63 fF on ``clk``. The device figures hold, besides the figures of the hand equations, the saturation current and gate capacitance of each device kind at 0.15, 0.2, 0.25 and 0.3 um, for the delay stage of section 1.5.
 
 1.2 Hand equations
 ~~~~~~~~~~~~~~~~~~
@@ -110,7 +110,7 @@ Without the switches the history does not fall with the precharge's strength. It
 4 The sizer's point
 -------------------
 
-``make size`` writes ``sizes/strongarm_sa.sized.toml`` with the ``p``/``q`` switches kept. The sigma goal of 7.5 mV is out of reach: the least sigma that delay, history and area allow is 9.13 mV at ff_hot, so the sizer records the miss and writes the least-energy point within 2 % of it, at a goal of 9.31 mV. Its sizes are listed in the following table.
+``make size`` writes ``sizes/strongarm_sa.sized.toml`` with the ``p``/``q`` switches kept. Its wiring is that of the drawn sizer's point (section 11), which replaced the first cut's in the wiring table. The sigma goal of 7.5 mV is out of reach: the least sigma that delay, history and area allow is 9.17 mV at ff_hot, so the sizer records the miss and writes the least-energy point within 2 % of it, at a goal of 9.36 mV. Its sizes are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -119,13 +119,13 @@ Without the switches the history does not fall with the precharge's strength. It
      - W / L (um)
      - Fingers
    * - tail
-     - 0.93 / 0.15
+     - 0.96 / 0.15
      - 1
    * - input
-     - 4.61 / 0.3
+     - 4.56 / 0.3
      - 2
    * - latch_n
-     - 3.41 / 0.15
+     - 3.50 / 0.15
      - 1
    * - latch_p
      - 0.42 / 0.15
@@ -137,15 +137,15 @@ Without the switches the history does not fall with the precharge's strength. It
      - 0.42 / 0.15
      - 1
    * - inverter_p
-     - 1.97 / 0.15
+     - 1.92 / 0.15
      - 1
    * - inverter_n
      - 0.42 / 0.15
      - 1
 
-The goals that bind are the offset at ff_hot, the delay at ss_hot and the area estimate (91.4 um2 against 92). The first round's point simulated to 465 ps at ss_hot, the second to 452 ps, and the third met every goal with delay scales of 1.060 (ss_cold) and 1.044 (ss_hot).
+The goals that bind are the offset at ff_hot, the delay at ss_hot and the area estimate (91.4 um2 against 92). The first round's point simulated to 472 ps at ss_hot, the second to 453 ps, and the third met every goal. Before the wiring table was written again, the sizer's point on the first cut's wiring was tail 0.93, input 4.61, NMOS latch 3.41, lp/ln precharge 1.00 and inverter 1.97 um, with 10.05 mV of sigma at ff_hot, 448 ps at ss_hot and 377 fJ at ff_hot on the schematic. Sections 5 to 10 were made with that point and that wiring, and their figures stand for it.
 
-The predicted figures are listed beside the simulated ones in the following table. The prediction is the sizer's, from ``sizes/strongarm_sa.sized.toml``. The simulation is ``make feasibility SIZES=sizes/strongarm_sa.sized.toml`` (generated page ``doc/feasibility/strongarm_sa.sized.rst``), 40 samples on seeds 1 to 40 and 40 on seeds 101 to 140 at each corner, run again with the attempts of sections 7 and 8. The first run of the same sizes, with the sizer's issue, gave sigmas that differ from these by at most 0.02 mV.
+The predicted figures are listed beside the simulated ones in the following table. The prediction is the sizer's, from ``sizes/strongarm_sa.sized.toml``. The simulation is ``make feasibility SIZES=sizes/strongarm_sa.sized.toml`` (generated page ``doc/feasibility/strongarm_sa.sized.rst``), 40 samples on seeds 1 to 40 and 40 on seeds 101 to 140 at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -158,44 +158,44 @@ The predicted figures are listed beside the simulated ones in the following tabl
      - Energy predicted / simulated (fJ)
      - History (mV)
    * - tt
-     - 8.54
-     - 9.15 / 8.68
-     - 28.4 / 26.5
-     - 285 / 296
-     - 274 / 273
+     - 8.58
+     - 9.05 / 8.63
+     - 27.8 / 26.9
+     - 283 / 298
+     - 274 / 280
      - 0.00
    * - ss_cold
-     - 8.06
-     - 8.55 / 8.29
-     - 26.4 / 25.2
-     - 417 / 417
-     - 213 / 213
+     - 8.10
+     - 8.44 / 8.25
+     - 25.7 / 25.6
+     - 419 / 420
+     - 213 / 217
      - 0.00
    * - ss_hot
-     - 8.84
-     - 9.64 / 9.00
-     - 29.8 / 27.5
-     - 448 / 448
-     - 228 / 228
+     - 8.88
+     - 9.54 / 8.95
+     - 29.0 / 27.7
+     - 450 / 450
+     - 228 / 234
      - 0.00
    * - ff_cold
-     - 8.14
-     - 8.67 / 8.34
-     - 26.9 / 25.5
-     - 205 / 211
-     - 326 / 327
+     - 8.17
+     - 8.49 / 8.23
+     - 26.2 / 25.9
+     - 205 / 213
+     - 326 / 335
      - 0.00
    * - ff_hot
-     - 9.28
-     - 10.05 / 9.31
-     - 31.1 / 28.6
-     - 228 / 243
-     - 362 / 377
+     - 9.31
+     - 9.92 / 9.25
+     - 30.7 / 29.0
+     - 227 / 244
+     - 363 / 388
      - 0.00
 
-The sizer's predictions hold offset within 10 % (it predicts low at every corner), delay within 7 % and energy within 4 %, all inside the 30 % of the plan. The hand equations alone are further off. Without the grid's correction, the hand delay at ss_hot is 304 ps against 448 ps simulated (32 % low), the hand energy at ff_hot 342 fJ against 377 fJ (9 % low), and the plan's hand estimate of the latch factor, 1 / ((gm/ID) V_thn), is 0.15 to 0.25 against 0.49 to 0.63 simulated. These two misses of the hand form stand under ``zinlatch:predict``.
+The sizer's predictions hold offset within 7 % (it predicts low at every corner), delay within 7 % and energy within 7 %, all inside the 30 % of the plan. The hand equations alone are further off. On the point of the first cut's wiring, without the grid's correction, the hand delay at ss_hot was 304 ps against 448 ps simulated (32 % low), the hand energy at ff_hot 342 fJ against 377 fJ (9 % low), and the plan's hand estimate of the latch factor, 1 / ((gm/ID) V_thn), is 0.15 to 0.25 against 0.49 to 0.63 simulated. These two misses of the hand form stand under ``zinlatch:predict``.
 
-The point misses two rows on the schematic already. abs(mean) + 3 sigma reaches 31.1 mV at ff_hot on seeds 1 to 40, against 30 mV, and the energy is 377 fJ against 200 fJ. Extraction will add to both. The hand split of the energy at ff_hot is 78 fJ for the load, 94 fJ for the tail node and the input channels, 66 fJ for ``lp`` and ``ln``, 64 fJ for ``p`` and ``q``, 32 fJ for the enable and 9 fJ of inverter self-load (342 fJ, before the grid's scale of 1.06). Section 9 holds it against a probed run.
+The point misses two rows on the schematic already. abs(mean) + 3 sigma reaches 30.7 mV at ff_hot on seeds 1 to 40, against 30 mV, and the energy is 388 fJ against 200 fJ. Extraction adds to both (section 11). On the first cut's wiring, the hand split of the energy at ff_hot was 78 fJ for the load, 94 fJ for the tail node and the input channels, 66 fJ for ``lp`` and ``ln``, 64 fJ for ``p`` and ``q``, 32 fJ for the enable and 9 fJ of inverter self-load (342 fJ, before the grid's scale of 1.06). Section 9 holds it against a probed run.
 
 5 Front
 -------
@@ -470,6 +470,8 @@ The hand estimate was wrong about the offset. At the enable edge the input drain
 9 The block's point
 -------------------
 
+This section and the next were made on the first cut's wiring, with the sizer's point of that wiring. The point rebuilt on the drawn wiring, which the block carries, is in sections 4 and 11.
+
 The offset goal of 7.5 mV comes first after delay and history, and no attempt reaches it. The least sigma that the goals allow is 9.13 mV predicted with attempt 1 (10.05 / 9.31 mV simulated at ff_hot), 11.16 mV with attempt 2 (12.45 / 11.77 mV), and attempt 3 simulates to 179 mV or more. The block's point is therefore attempt 1's, ``sizes/strongarm_sa.sized.toml``, with one tail and the ``p``/``q`` switches. The point of section 10 that meets the offset row on the schematic needs 109 um2 of the area estimate, which the sizer holds at 92 um2, and is not taken. Its sizes, predictions and simulated figures are in section 4: delay 448 ps at ss_hot, history 0.00 mV at the five corners with nominal devices and at most 0.03 mV over the 400 samples, and sigma 8.55 to 10.05 mV on seeds 1 to 40 and 8.29 to 9.31 mV on seeds 101 to 140. The predictions hold sigma within 10 %, delay within 7 % and energy within 4 %. The layout of a later issue draws it.
 
 The energy split at ff_hot and 5 mV of each attempt, from the probed run of its feasibility page, is listed in the following table, with q01 of section 7.1 on the study's wiring.
@@ -603,7 +605,121 @@ The offset goal needs about 106 um2 of the area estimate, beyond the specificati
 
 Energy. The quantity that sets the energy front is the charge of the load, the latch and integration nodes and the input pair's channels, which the amplifier fills and empties in every period. At the block's point the load (78 fJ), ``lp`` and ``ln`` (59 fJ), ``p`` and ``q`` (26 fJ) and the enable (34 fJ) already come to 198 fJ, before the tail node and the input channels (99 fJ, about 36 fJ per um2 of input gate), the regeneration (30 fJ) and the inverters (45 fJ). The channel term grows with the input gate area that the offset needs, attempt 3 shows that it cannot be cut without the integration gain, and attempt 2 adds 24 fJ of delay stage and 17 fJ through the strong tail. The energy row is therefore out of reach by 1.9 times at the block's point, 377 fJ against 200 fJ on the schematic before extraction.
 
-11 Runs
+11 The drawn point
+------------------
+
+11.1 Drawing
+~~~~~~~~~~~~
+
+``layout/strongarm_sa.tcl`` draws the sizer's point from ``sizes/strongarm_sa.toml``, whose device tables a test holds equal to those of ``sizes/strongarm_sa.sized.toml``. From the bottom up, the tail lies on its side between two dummies that are tied wholly to vss. The input quad above it is two columns of two fingers lying on their sides, each column holding ``p`` (``q``), one finger of Minp (Minn), the tail, one finger of Minn (Minp) and ``q`` (``p``). The two halves mirror about the vertical axis, so each device has one upper and one lower finger, each finger's drain is an end row of its column, and the columns share their middle tail row. ``p`` and ``q`` cross once between the columns. The NMOS latch pair lies on its side above the quad with its gate heads towards the axis, ``lp`` and ``ln`` cross once above it, and the PMOS row in its well holds, from the axis out, the latch, the ``lp`` (``ln``) and ``p`` (``q``) switches and the inverter, with the inverters' n-fets beyond the well. The outputs leave on metal 2 between grounded metal 2 shields, and the P+ ring is closed. The generator draws every width of the sizer's bounds and the single tail with and without the ``p``/``q`` switches (``make gds`` on ``tests/cases/layout_smallest.toml``, ``layout_largest.toml`` and ``layout_no_pq.toml``, each DRC and LVS clean by ``signoff run --only drc,lvs`` in a copy of the project, ``tests/test_layout.py``). It refuses the two-step tail and input isolation, which it does not draw yet (``zinlatch:layout:topologies``).
+
+The first drawing was of the sizer's point on the first cut's wiring. Its extraction was written into the wiring table by ``make wiring``, the sized file was rebuilt from it by ``make size``, and the sizes moved by more than the 10 nm snap (tail 0.93 to 0.96, input 4.61 to 4.56, NMOS latch 3.41 to 3.50, lp/ln precharge 1.00 to 0.99 and inverter 1.97 to 1.92 um). The rebuilt point was drawn once more, and that drawing is the block's. Its outline is 12.50 x 7.74 um, 96.75 um2 against the 100 um2 row.
+
+11.2 Wiring against the sizer's assumption
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted wiring of each net is listed in the following table, against the first cut's table that the first point was sized on and against the plan's budget. The drawn figures come from ``python3 -m zinlatch.wiring`` on the tt extraction of the ``signoff run`` of each drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First cut (fF)
+     - First drawing, now the table (fF)
+     - Block's drawing (fF)
+     - Plan's budget (fF)
+   * - p
+     - 2.76
+     - 3.31
+     - 3.32
+     - 2.0
+   * - q
+     - 2.77
+     - 3.23
+     - 3.24
+     - 2.0
+   * - lp
+     - 3.40
+     - 3.48
+     - 3.50
+     - 2.0
+   * - ln
+     - 3.40
+     - 3.50
+     - 3.52
+     - 2.0
+   * - tail
+     - 3.00
+     - 2.43
+     - 2.42
+     - 2.0
+   * - clk
+     - 3.63
+     - 4.30
+     - 4.30
+     - 2.5
+
+Every net but the tail is over the first cut's figure and every one over the plan's budget, and each is a listed miss. The quad's end rows and the ``p``/``q`` crossing between the columns add to ``p`` and ``q``, and the enable's two trunks are joined across the tail. The cost of each excess was measured on the schematic of the block's sizes with the block's wiring, against the same wiring with one pair set back to the first cut's figures (``python3 -m zinlatch.feasibility sizes/strongarm_sa.toml --wiring FILE --corners ss_hot ff_hot --sample-corners``, one file for each case, made under ``/tmp`` and not kept). A single net set back was not used, because it unbalances the pair and the 5 mV decision with it. The excess on ``p`` and ``q`` costs 5.1 ps at ss_hot and 7.0 fJ at ff_hot, that on ``lp`` and ``ln`` 0.7 ps and no energy (-0.1 fJ), and that on the enable 1.2 ps and 2.5 fJ.
+
+11.3 The extraction's cost, row by row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's figures from ``signoff run signoff/strongarm.toml`` are listed in the following table beside the schematic with the wiring table (``make feasibility SIZES=sizes/strongarm_sa.toml``, generated page ``doc/feasibility/strongarm_sa.rst``). Both use signoff's seeds 1 to 40 at the three offset corners. Offset is given as mean, sigma and abs(mean) + 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, schematic / extracted (ps)
+     - Energy, schematic / extracted (fJ)
+     - History, schematic / extracted (mV)
+     - Offset, schematic (mV)
+     - Offset, extracted (mV)
+   * - tt
+     - 298 / 325
+     - 280 / 315
+     - -0.03 / -0.03
+     - +0.6, 9.05, 27.8
+     - +5.3, 9.99, 35.2
+   * - ss_cold
+     - 420 / 474
+     - 217 / 214
+     - -0.03 / -0.03
+     - +0.3, 8.44, 25.7
+     - +4.3, 10.07, 34.5
+   * - ss_hot
+     - 450 / 493
+     - 234 / 247
+     - +0.03 / +0.03
+     - +0.4, 9.54, 29.0
+     - trip point +3.9
+   * - ff_cold
+     - 213 / 230
+     - 335 / 353
+     - +0.03 / +0.03
+     - +0.7, 8.49, 26.2
+     - trip point +6.0
+   * - ff_hot
+     - 244 / 260
+     - 388 / 421
+     - +0.03 / +0.03
+     - +0.9, 9.92, 30.7
+     - +6.4, 10.52, 38.0
+
+Delay holds the 500 ps row at every corner, 493 ps at ss_hot. History holds at every corner, and over the 120 samples it stays within 0.03 mV. Offset misses the 30 mV row at all three Monte Carlo corners, by a sigma 0.6 to 1.6 mV above the schematic's and by a mean of +4.3 to +6.4 mV. The nominal trip point is +3.9 to +6.0 mV at the five corners. Energy misses by 2.1 times at ff_hot, where the 5 mV decision of the +6 mV trip point goes the wrong way and draws 421 fJ, against 349 fJ at 50 mV.
+
+The causes were traced on the extraction of the first drawing at ss_hot, where the delay was 503 ps (``/tmp`` copies of signoff's decision run, not kept):
+
+* Resistance. With every wiring and device-terminal resistance of the extracted netlist shorted the delay falls by 47 ps, and with the coupling capacitors moved to ground by 15 ps more. Shorted one net group at a time, vss takes 14 ps (the tail's source and the bodies), the tail 9 ps, ``p`` and ``q`` 7 ps, ``lp`` and ``ln`` 5.5 ps, the enable 5.6 ps and vdd 5 ps. Magic's extraction puts 130 ohm in each terminal of the 0.96 um tail and 760 ohm in the 3.4 um latch gates, which are contacted at one end. The drawing that followed has metal 1 on the quad's tail rows and on the tail's source, and the enable's trunks joined across the tail, which took the delay to 497 ps before the rebuild and to 493 ps after it.
+* The mean. The quad's crossing of ``p`` and ``q`` puts ``p`` on metal 3 and ``q`` on metal 2 along mirrored outlines. The extracted wiring of ``p`` is 81.5 aF above that of ``q`` (3.319 against 3.238 fF), of which 70 aF is to vss, and ``q`` couples 33 aF more to the tail. Drawn once with the crossing mirrored, ``q`` on metal 3, the sign of every one of these differences turned (-82.0 aF), so the crossing is the cause. ``lp`` is 20.5 aF under ``ln``. A crossing of two nets that swap sides puts one of them on the upper layer, and the first cut's hand-tuned balance plates are not repeated, so the mean stays listed under ``strongarm:spec:offset``.
+* Sigma. The schematic draws every finger at its own width, as extraction does, and the extracted sigma is 0.6 to 1.6 mV higher. It was not traced further.
+
+11.4 A second seed set
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/strongarm.toml offset --samples 40 --seed 101`` draws 40 other samples of the extracted block. It gives mean +7.0 mV, sigma 10.48 mV and abs(mean) + 3 sigma 38.5 mV at tt, +6.1, 10.57 and 37.8 mV at ss_cold, and +8.2, 11.09 and 41.5 mV at ff_hot, beside 35.2, 34.5 and 38.0 mV on signoff's seeds.
+
+12 Runs
 -------
 
 The runs of this page and their cost on this machine (eight cores) are listed in the following table.
@@ -675,4 +791,19 @@ The runs of this page and their cost on this machine (eight cores) are listed in
      - 2 min 43 s for q01
      - not measured
      - ``--sample-corners`` with no corner, three jobs each
-
+   * - ``make size``, on the first drawing's wiring
+     - 1 min 26 s
+     - 4 min 16 s
+     - three rounds
+   * - ``make feasibility SIZES=sizes/strongarm_sa.toml``
+     - 5 min 14 s
+     - 38 min 36 s
+     - 410 runs, eight jobs
+   * - ``signoff run signoff/strongarm.toml``, the block's drawing
+     - 4 min 36 s
+     - 22 min 17 s
+     - the faults included, eight cores
+   * - ``signoff sim signoff/strongarm.toml offset --samples 40 --seed 101``
+     - 1 min 21 s
+     - 9 min 49 s
+     - 120 samples and five nominal runs

@@ -215,8 +215,8 @@ def test_missing_rounds_file_fails(tmp_path):
 # a round at other sizes fails before any simulation; a round that met
 # its goals cannot lead to another
 @pytest.mark.parametrize("old, new, reason", [
-    ("input 4.70/0.3x2", "input 4.71/0.3x2", "round 1 was simulated at"),
-    ('missed = "delay: 465 ps simulated at ss_hot against 450"', 'missed = ""', "records no delay miss"),
+    ("input 4.66/0.3x2", "input 4.67/0.3x2", "round 1 was simulated at"),
+    ('missed = "delay: 472 ps simulated at ss_hot against 450"', 'missed = ""', "records no delay miss"),
 ])
 def test_replay_of_a_round_that_cannot_stand_fails(tmp_path, capsys, old, new, reason):
     arguments = [str(CONFIG), "--pq", "kept", "--best", "--rounds-from", str(rounds_with(tmp_path, old, new)),

@@ -75,14 +75,15 @@ def test_schematic_holds_every_device_with_its_size():
         assert re.search(rf"name={name} W={size['w']:g} L={size['l']:g} nf={size['nf']} ", text), name
 
 
-def test_first_cut_views_are_unchanged():
+def test_committed_views_are_unchanged():
     table = sizes.load(SIZES)
     assert writer.schematic(table, "sizes/strongarm_sa.toml") == (ROOT / "xschem" / "strongarm_sa.sch").read_text()
     assert writer.symbol("sizes/strongarm_sa.toml") == (ROOT / "xschem" / "strongarm_sa.sym").read_text()
 
 
 def test_p_q_switches_sized_by_their_own_role(tmp_path):
-    path = edited(tmp_path, "[precharge_pq]\nmodel = \"pfet_01v8\"\nw     = 0.6", "[precharge_pq]\nmodel = \"pfet_01v8\"\nw     = 0.9")
+    path = edited(tmp_path, "[precharge_pq]\nmodel = \"pfet_01v8\"\nw     = 0.6", "[precharge_pq]\nmodel = \"pfet_01v8\"\nw     = 0.9",
+                  source=ROOT / "sizes" / "strongarm_sa.first_cut.toml")
     text = writer.schematic(sizes.load(path), "sizes.toml")
     for name in ("Mpcp", "Mpcq"):
         assert f"name={name} W=0.9 L=0.15 nf=1 " in text
@@ -214,7 +215,7 @@ def test_role_lines_write_the_two_step_file_back(tmp_path):
     assert dict(again) == dict(table) and again.topology == table.topology
 
 
-def test_first_cut_role_lines_keep_the_single_tail_unwritten():
+def test_drawn_point_role_lines_keep_the_single_tail_unwritten():
     lines = sizes.role_lines(dict(sizes.load(SIZES)))
     assert lines[:3] == ["[topology]", "pq_precharge = true", ""]
 

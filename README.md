@@ -26,6 +26,7 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make size-two-step` | Sizes the two-step tail (`specs/strongarm_sizer_two_step.toml`) into `sizes/strongarm_sa.attempt2_two_step.toml` |
 | `make size-area` | Sizes the single tail with the area goal at 110 um2 into `sizes/strongarm_sa.area_110.toml`, to show what the offset goal costs in area |
 | `make feasibility SIZES=FILE [GRID=FILE] [WIRING=FILE]` | Runs the schematic of a sizes file with the wiring table (and a grid's stand-ins for undrawn nets) at the five corners, 40 samples on signoff's seeds and 40 on seeds 101 to 140, the referral factors at tt, ss_cold and ff_hot, and the energy split at ff_hot, into `build/feasibility/` |
+| `make gds SIZES=FILE` | Draws the GDS and LEF of another sizes file into `build/`; the script refuses a width off the 5 nm grid, a finger under the kit's 0.42 x 0.15 um, a finger count other than two in the input pair and one elsewhere, and the two-step tail and input isolation, which it does not draw yet |
 | `make split SIZES=FILE [GRID=FILE]` | Splits the decision bench's energy at ff_hot and 5 mV by where the charge goes, from one run with probes on the device groups |
 | `python3 -m zinlatch.offset_study compare\|conditioning` | Compares the trip points and transients of two offset bench forms on the run folders of two `signoff sim` runs, or reruns such folders with one and with two conditioning periods at 0.01 mV |
 
@@ -53,10 +54,10 @@ The folders are listed below.
 |---|---|
 | `zinlatch/` | The Python package: spec file, device tables, mismatch fit, noise model, sizes and topology, schematic writer, wiring table, sizer and its grid runs, schematic runs, bench post-processing, energy split |
 | `specs/` | The spec file of the block, which names the locked limits file and holds the operating conditions, the sizer's goals and grids, and the two-step study's wiring stand-ins |
-| `sizes/` | Device sizes of the block: the first cut that the layout draws, the sizer's point, the attempts of the feasibility page and the bases of the sizer's grids |
+| `sizes/` | Device sizes of the block: the drawn point (`strongarm_sa.toml`, the sizer's point, which `sizes/strongarm_sa.sized.toml` holds with its predictions), the first cut, the attempts of the feasibility page and the bases of the sizer's grids |
 | `data/` | Small generated tables, each with a header naming its generator |
 | `xschem/` | Schematic and symbol (written by `zinlatch.writer`), and the testbenches in `xschem/tb/` |
-| `layout/` | The Magic script that draws the cell |
+| `layout/` | The Magic script that draws the cell from a sizes file, from the kit's device generators |
 | `lef/` | The committed LEF view |
 | `signoff/` | Sign-off configuration, the locked specification and the list of open items |
 | `tests/` | Unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
