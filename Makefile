@@ -11,6 +11,11 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BENCHES   = decision offset
 
+# The sizer's rebuild must repeat the committed point bit for bit, and
+# OpenBLAS picks its kernels by processor. The machine image fixes them
+# to Haswell's, and so does this line where the environment does not.
+export OPENBLAS_CORETYPE ?= Haswell
+
 .PHONY: FORCE all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front test signoff check clean
 
 all: views benches sized

@@ -239,7 +239,7 @@ On the review's point at ff_hot and a 5 mV input, the schematic draws 234 fJ. Wi
 5 Layout and extraction
 -----------------------
 
-The cell is drawn by ``layout/strongarm_sa.tcl`` in 9.6 um by 9.6 um (92.16 um2), inside a P+ tap ring on li1 and metal 1. The input pair is a two-row cross-coupled quad, so that ``p`` and ``q`` are mirror images with one crossing between them. Two small metal plates, sized from extraction and from the simulated trip point, even out what the crossings leave unequal. The extracted wiring capacitance of the inner nets is listed below (``signoff run signoff/strongarm.toml``, first-cut layout, all capacitors on each net summed).
+The first cut was drawn by the version of ``layout/strongarm_sa.tcl`` at commit ad25c53, which drew its finger counts only, in 9.6 um by 9.6 um (92.16 um2), inside a P+ tap ring on li1 and metal 1. The script now draws the sizer's point (feasibility page, section 11). The input pair is a two-row cross-coupled quad, so that ``p`` and ``q`` are mirror images with one crossing between them. Two small metal plates, sized from extraction and from the simulated trip point, even out what the crossings leave unequal. The extracted wiring capacitance of the inner nets is listed below (``signoff run signoff/strongarm.toml``, first-cut layout, all capacitors on each net summed).
 
 .. list-table::
    :header-rows: 1

@@ -271,10 +271,10 @@ proc stripe {length} {
 set n_head 0.275
 set p_head 0.32
 
-# Row D: tail and dummies
+# Row D: tail and dummies. The lower input run passes between the ring
+# and the enable stacks at the tail heads, which sets the row's height
+# above the ring.
 set dummy_len [expr {$length(input)}]
-# The lower input run passes between the ring and the enable stacks at
-# the tail heads, which sets the row's height above the ring
 set row_d_h   [expr {max($length(tail), $dummy_len) + 0.58}]
 set ring_y0   [expr {$ring_inner - 0.085}]
 set y_in_b    [expr {$ring_y0 + 0.115 + 0.14 + 0.13}]
@@ -283,6 +283,7 @@ set row_d_y   [expr {$row_d_bot + $row_d_h / 2.0}]
 set row_d_top [expr {$row_d_bot + $row_d_h}]
 set tail_half [expr {$width(tail) / 2.0}]
 set tail_head [expr {$tail_half + $n_head}]
+set head_stack_x [expr {$tail_head + 0.22}]
 set tail_drain  [expr {$row_d_y + [stripe $length(tail)]}]
 set tail_source [expr {$row_d_y - [stripe $length(tail)]}]
 
@@ -336,6 +337,7 @@ if {$pq_switches} {
     lappend row_p precharge_pq
 }
 lappend row_p inverter_p
+
 # The enable's via stack stands between the last precharge switch and
 # the inverter, clear of both sources' metal 1.
 set x 0.8
@@ -350,7 +352,6 @@ foreach role $row_p {
     set column($role) $x
     set previous $role
 }
-set last_pre [lindex $row_p end-1]
 set well_x  [expr {$column(inverter_p) + [half_diff inverter_p] + 0.18}]
 set inv_n_x [expr {$well_x + 0.34 + [half_diff inverter_n]}]
 set p_tall     [expr {max($width(latch_p), $width(precharge), $width(inverter_p), $pq_switches ? $width(precharge_pq) : 0)}]
@@ -550,7 +551,6 @@ rect m1 -$tail_half $ring_y0 $tail_half $tail_source
 # Half routes
 #----------------------------------------------------------------------
 
-set dummy_outer $col_outer
 # The upper run passes between the enable stacks at the tail heads and
 # the quad's lower row
 set y_in_a [expr {$y_bot - 0.415}]
@@ -560,7 +560,7 @@ if {$y_in_a - $row_d_y < 0.43 - 1e-6} {
 
 foreach side {-1 1} {
     # Dummy gate and rows tied together at the outer end, and to the ring
-    set x [expr {$side * $dummy_outer}]
+    set x [expr {$side * $col_outer}]
     set bottom_row [expr {$row_d_y - [stripe $dummy_len]}]
     set top_row    [expr {$row_d_y + [stripe $dummy_len]}]
     rect li [expr {$x - $side * 0.1}] [expr {$bottom_row - 0.085}] [expr {$x + $side * 0.36}] [expr {$top_row + 0.085}]
@@ -611,7 +611,7 @@ foreach side {-1 1} {
         rect li [expr {$side * ($column(precharge_pq) - 0.085)}] [expr {$pq_head - 0.085}] [expr {$side * ($column(precharge_pq) + 0.085)}] [expr {$pre_head + 0.085}]
     }
     stack $clock $pre_head v
-    set head_stack [expr {$side * ($tail_head + 0.22)}]
+    set head_stack [expr {$side * $head_stack_x}]
     rect li [expr {$side * $tail_head}] [expr {$row_d_y - 0.085}] [expr {$head_stack + $side * 0.085}] [expr {$row_d_y + 0.085}]
     stack $head_stack $row_d_y v h
     seg m4 $head_stack $row_d_y $clock $row_d_y 0.3
@@ -636,7 +636,7 @@ foreach side {-1 1} {
 }
 
 # The two enable trunks meet across the tail
-seg m4 -$tail_head $row_d_y $tail_head $row_d_y 0.3
+seg m4 -$head_stack_x $row_d_y $head_stack_x $row_d_y 0.3
 
 # Input gates: each input's two heads sit at opposite ends of the quad,
 # joined by a metal 2 run over the dummies. The runs cross once.

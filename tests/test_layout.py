@@ -92,3 +92,13 @@ def test_generator_range_is_drc_and_lvs_clean(tmp_path, case):
     lines = judged.stdout.splitlines()
     assert any(line.startswith("PASS  drc") for line in lines), judged.stdout[-1500:]
     assert any(line.startswith("PASS  lvs") for line in lines), judged.stdout[-1500:]
+
+
+def test_make_gds_refuses_a_width_off_the_grid(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+    bad = edited(tmp_path, "w     = 4.56", "w     = 4.562")
+    made = subprocess.run(["make", "gds", f"SIZES={bad}"], cwd=copy, capture_output=True, text=True, timeout=None)
+    assert made.returncode != 0
+    assert "[input] w = 4.562 um is off the 5 nm grid" in made.stdout + made.stderr
+    assert not (copy / "build" / "gds" / "strongarm_sa.gds").exists()
