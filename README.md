@@ -65,18 +65,17 @@ The folders are listed below.
 
 ## 4 CI
 
-`.ci/run` must end within 60 minutes on two cores. The CPU minutes of each step are listed below, each step run on its own on eight cores from a fresh clone of commit 146924e with an empty HOME, and timed with `/usr/bin/time` (user and system). The plan's budget is given beside them.
+`.ci/run` must end within 60 minutes on two cores. The CPU minutes of each step are listed below, each step run on its own from a fresh clone of commit 14f2430 with an empty HOME, on six cores while the two-core run below held the other two, and timed with `/usr/bin/time` (user and system). The plan's budget is given beside them.
 
 | Step | Command | CPU minutes | Plan |
 |---|---|---|---|
-| installs, views, GDS | `pip install`, `make views benches` | 0.1 | 6 |
-| unit tests | `make test` | 4.3 | 4 |
+| installs, views, GDS | `pip install`, `make views benches` | 0.02 | 6 |
+| unit tests | `make test` | 5.7 | 4 |
 | DRC, LVS, extraction, LEF, rebuilt views | `signoff run signoff/strongarm.toml --only drc,lvs,pex,lef,rebuilt` | 0.1 | 4 |
 | decision at five corners | `signoff sim signoff/strongarm.toml decision` | 0.3 | 3 |
-| sizer rebuild, last round simulated | `make sized` | 2.1 | 2 |
-| offset, 120 samples and five nominal runs | `signoff sim signoff/strongarm.toml offset` | 11.4 | 24 |
-| output_short | `signoff run signoff/strongarm.toml --only faults` | 0.1 | 5 |
-| all built steps | | 18.3 | 114 for every step |
+| sizer rebuild, last round simulated | `make sized` | 2.3 | 2 |
+| offset, 120 samples and five nominal runs | `signoff sim signoff/strongarm.toml offset` | 11.1 | 24 |
+| output_short and half_width_input | `signoff run signoff/strongarm.toml --only faults` (23.9), less the clean offset run that it repeats | 12.8 | 5 and 16 |
+| all built steps | | 32.4 | 114 for every step |
 
-The whole `.ci/run` of the same commit took 6 min 45 s wall and 18.7 CPU minutes on eight cores, and that of commit a3a748d pinned to two cores with `taskset -c 0,1` took 11 min 23 s wall and 17.7 CPU minutes. The noise, aggressor, kickback, half_width_input and latch_imbalance steps of the plan are not built yet.
-
+The layout generator's tests (`tests/test_layout.py`) take 0.4 of the unit tests' 5.7 CPU minutes; the unit tests took 4.3 CPU minutes on an idle machine at commit 146924e. The whole `.ci/run` of commit 14f2430 took 10 min 1 s wall and 28.4 CPU minutes on eight cores, and pinned to two cores with `taskset -c 0,1` 27 min 13 s wall and 31.2 CPU minutes. The noise, aggressor, kickback and latch_imbalance steps of the plan are not built yet.
