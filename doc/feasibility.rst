@@ -611,7 +611,7 @@ Energy. The quantity that sets the energy front is the charge of the load, the l
 11.1 Drawing
 ~~~~~~~~~~~~
 
-``layout/strongarm_sa.tcl`` draws the sizer's point from ``sizes/strongarm_sa.toml``, whose device tables a test holds equal to those of ``sizes/strongarm_sa.sized.toml``. From the bottom up, the tail lies on its side between two dummies that are tied wholly to vss. The input quad above it is two columns of two fingers lying on their sides, each column holding ``p`` (``q``), one finger of Minp (Minn), the tail, one finger of Minn (Minp) and ``q`` (``p``). The two halves mirror about the vertical axis, so each device has one upper and one lower finger, each finger's drain is an end row of its column, and the columns share their middle tail row. ``p`` and ``q`` cross once between the columns. The NMOS latch pair lies on its side above the quad with its gate heads towards the axis, ``lp`` and ``ln`` cross once above it, and the PMOS row in its well holds, from the axis out, the latch, the ``lp`` (``ln``) and ``p`` (``q``) switches and the inverter, with the inverters' n-fets beyond the well. The outputs leave on metal 2 between grounded metal 2 shields, and the P+ ring is closed. The generator draws every width of the sizer's bounds and the single tail with and without the ``p``/``q`` switches (``make gds`` on ``tests/cases/layout_smallest.toml``, ``layout_largest.toml`` and ``layout_no_pq.toml``, each DRC and LVS clean by ``signoff run --only drc,lvs`` in a copy of the project, ``tests/test_layout.py``). It refuses the two-step tail and input isolation, which it does not draw yet (``zinlatch:layout:topologies``).
+``layout/strongarm_sa.tcl`` draws the sizer's point from ``sizes/strongarm_sa.toml``, whose device tables a test holds equal to those of ``sizes/strongarm_sa.sized.toml``. From the bottom up, the tail lies on its side between two dummies that are tied wholly to vss. The input quad above it is two columns of two fingers lying on their sides, each column holding ``p`` (``q``), one finger of Minp (Minn), the tail, one finger of Minn (Minp) and ``q`` (``p``). The two halves mirror about the vertical axis, so each device has one upper and one lower finger, each finger's drain is an end row of its column, and the columns share their middle tail row. ``p`` and ``q`` cross once between the columns. The NMOS latch pair lies on its side above the quad with its gate heads towards the axis, ``lp`` and ``ln`` cross once above it, and the PMOS row in its well holds, from the axis out, the latch, the ``lp`` (``ln``) and ``p`` (``q``) switches and the inverter, with the inverters' n-fets beyond the well. The outputs leave on metal 2 between grounded metal 2 shields, and the P+ ring is closed. The generator draws every width of the sizer's bounds and the single tail with and without the ``p``/``q`` switches (``make gds`` on ``tests/cases/layout_smallest.toml``, ``layout_largest.toml`` and ``layout_no_pq.toml``, each DRC and LVS clean by ``signoff run --only drc,lvs`` in a copy of the project, ``tests/test_layout.py``). It refuses the two-step tail and input isolation, which it does not draw yet.
 
 The first drawing was of the sizer's point on the first cut's wiring. Its extraction was written into the wiring table by ``make wiring``, the sized file was rebuilt from it by ``make size``, and the sizes moved by more than the 10 nm snap (tail 0.93 to 0.96, input 4.61 to 4.56, NMOS latch 3.41 to 3.50, lp/ln precharge 1.00 to 0.99 and inverter 1.97 to 1.92 um). The rebuilt point was drawn once more, and that drawing is the block's. Its outline is 12.50 x 7.74 um, 96.75 um2 against the 100 um2 row.
 
@@ -659,7 +659,7 @@ The extracted wiring of each net is listed in the following table, against the f
      - 4.30
      - 2.5
 
-Every net but the tail is over the first cut's figure and every one over the plan's budget, and each is a listed miss. The quad's end rows and the ``p``/``q`` crossing between the columns add to ``p`` and ``q``, and the enable's two trunks are joined across the tail. The cost of each excess was measured on the schematic of the block's sizes with the block's wiring, against the same wiring with one pair set back to the first cut's figures (``python3 -m zinlatch.feasibility sizes/strongarm_sa.toml --wiring FILE --corners ss_hot ff_hot --sample-corners``, one file for each case, made under ``/tmp`` and not kept). A single net set back was not used, because it unbalances the pair and the 5 mV decision with it. The excess on ``p`` and ``q`` costs 5.1 ps at ss_hot and 7.0 fJ at ff_hot, that on ``lp`` and ``ln`` 0.7 ps and no energy (-0.1 fJ), and that on the enable 1.2 ps and 2.5 fJ.
+Every net but the tail is over the first cut's figure and every one over the plan's budget, and the misses are listed with the energy row, ``strongarm:spec:energy``. The quad's end rows and the ``p``/``q`` crossing between the columns add to ``p`` and ``q``, and the enable's two trunks are joined across the tail. The cost of each excess was measured on the schematic of the block's sizes with the block's wiring, against the same wiring with one pair set back to the first cut's figures (``python3 -m zinlatch.feasibility sizes/strongarm_sa.toml --wiring FILE --corners ss_hot ff_hot --sample-corners``, one file for each case, made under ``/tmp`` and not kept). A single net set back was not used, because it unbalances the pair and the 5 mV decision with it. The excess on ``p`` and ``q`` costs 5.1 ps at ss_hot and 7.0 fJ at ff_hot, that on ``lp`` and ``ln`` 0.7 ps and no energy (-0.1 fJ), and that on the enable 1.2 ps and 2.5 fJ.
 
 11.3 The extraction's cost, row by row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
