@@ -27,6 +27,13 @@ def magic(tmp_path, sizes_path):
     return result.returncode, result.stdout + result.stderr, gds.is_file() and gds.stat().st_size > 0
 
 
+def project_copy(tmp_path):
+    """A copy of the project without its build, for runs that write build/."""
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+    return copy
+
+
 def edited(tmp_path, old, new):
     text = (ROOT / "sizes" / "strongarm_sa.toml").read_text()
     assert old in text
@@ -78,8 +85,7 @@ def test_generator_refuses_a_missing_sizes_file(tmp_path):
 
 @pytest.mark.parametrize("case", RANGE)
 def test_generator_range_is_drc_and_lvs_clean(tmp_path, case):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+    copy = project_copy(tmp_path)
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
     environment = dict(os.environ, HOME=str(home))
@@ -95,8 +101,7 @@ def test_generator_range_is_drc_and_lvs_clean(tmp_path, case):
 
 
 def test_make_gds_refuses_a_width_off_the_grid(tmp_path):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+    copy = project_copy(tmp_path)
     bad = edited(tmp_path, "w     = 4.56", "w     = 4.562")
     made = subprocess.run(["make", "gds", f"SIZES={bad}"], cwd=copy, capture_output=True, text=True, timeout=None)
     assert made.returncode != 0
