@@ -16,7 +16,7 @@ BENCHES   = decision offset
 # to Haswell's, and so does this line where the environment does not.
 export OPENBLAS_CORETYPE ?= Haswell
 
-.PHONY: FORCE all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front test signoff check clean
+.PHONY: FORCE all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front check-layout symmetry-sensitivity symmetry-predict test signoff check clean
 
 all: views benches sized
 
@@ -123,6 +123,26 @@ referral-two-step:
 	  --out data/referral_two_step_$(CELL).csv --work build/referral/two_step
 
 #----------------------------------------------------------------------
+# Layout rules
+#----------------------------------------------------------------------
+
+# guard ring, output shields and symmetry, one line a rule
+check-layout: build/gds/$(CELL).gds build/extracted/$(CELL).spice
+	$(PYTHON) -m zinlatch.layoutcheck check
+
+build/extracted/$(CELL).spice: build/gds/$(CELL).gds build/netlist/$(CELL).spice
+	signoff extract signoff/strongarm.toml
+
+# trip point against capacitance on p, q, lp and ln at tt, committed under data/
+symmetry-sensitivity: build/extracted/$(CELL).spice benches
+	$(PYTHON) -m zinlatch.layoutcheck sensitivity
+
+# systematic offset that the capacitance differences predict, against
+# the offset row of the last sign-off run
+symmetry-predict: build/extracted/$(CELL).spice
+	$(PYTHON) -m zinlatch.layoutcheck predict
+
+#----------------------------------------------------------------------
 # Sizer
 #----------------------------------------------------------------------
 
@@ -192,7 +212,7 @@ test:
 signoff: all
 	signoff run signoff/strongarm.toml
 
-check: all test signoff
+check: all test check-layout signoff
 
 clean:
 	rm -rf build
