@@ -16,7 +16,7 @@ BENCHES   = decision offset
 # to Haswell's, and so does this line where the environment does not.
 export OPENBLAS_CORETYPE ?= Haswell
 
-.PHONY: FORCE all views schematic netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front check-layout symmetry-sensitivity symmetry-predict test signoff check clean
+.PHONY: FORCE all views schematic schematic-png netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front check-layout symmetry-sensitivity symmetry-predict test signoff check clean
 
 all: views benches sized
 
@@ -45,6 +45,19 @@ build/netlist/$(CELL).spice: build/xschem/$(CELL).sch
 	cd build/xschem && $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o ../netlist -N $(CELL).spice $(CELL).sch
 	test -s $@
+
+# Generated picture of the schematic for the datasheet, committed. PNG
+# export needs an X display, so the target runs xschem under xvfb-run
+# and is made outside CI.
+SCHEMATIC_PNG = doc/datasheet/$(CELL)_schematic.png
+
+schematic-png: build/xschem/$(CELL).sch
+	mkdir -p $(dir $(SCHEMATIC_PNG))
+	rm -f $(SCHEMATIC_PNG)
+	cd build/xschem && xvfb-run -a -s '-screen 0 2400x1600x24' xschem -q --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$(SCHEMATIC_PNG) 2000 1150; exit' $(CELL).sch
+	test -s $(SCHEMATIC_PNG)
 
 #----------------------------------------------------------------------
 # Benches

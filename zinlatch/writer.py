@@ -31,29 +31,357 @@ DEVICE_TEMPLATE = (
 
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
+#----------------------------------------------------------------------
+# Placement
+#----------------------------------------------------------------------
+
+# instances of the left half and their mirror images
+HALVES = (
+    ("Mplp",  "Mpln"),
+    ("Mnlp",  "Mnln"),
+    ("Mpclp", "Mpcln"),
+    ("Mpcp",  "Mpcq"),
+    ("Misp",  "Misq"),
+    ("Minp",  "Minn"),
+    ("Mbpp",  "Mbpn"),
+    ("Mbnp",  "Mbnn"),
+)
+SIDE_PORTS = {-1: ("inp", "outp"), 1: ("inn", "outn")}
+
+# x from the middle, in xschem units
+STACK       = 140
+TIE         = 100
+PRECHARGE   = 300
+INVERTER    = 460
+EDGE        = 600
+STRONG_TAIL = 220
+DELAY       = 100
+BODY_STUB   = 90
+
+# y, downwards
+VDD_RAIL    = -100
+LATCH_P     = 0
+LATCH_N     = 160
+LP_CROSSING = 60
+LN_CROSSING = 100
+NAME_Y      = 45
+FEED        = 80
+INPUT       = 320
+ISOLATION   = 300
+INPUT_SHIFT = 80
+TAIL_DROP   = 100
+VSS_DROP    = 160
+DELAY_DROP  = 100
+
+#----------------------------------------------------------------------
+# Drawing
+#----------------------------------------------------------------------
+
+class DrawingError(Exception):
+    pass
+
+
+class Pin(tuple):
+    """A point of the drawing with the net that must reach it."""
+
+    def __new__(cls, x, y, net):
+        pin = super().__new__(cls, (x, y))
+        pin.net = net
+        return pin
+
+    @property
+    def x(self):
+        return self[0]
+
+    @property
+    def y(self):
+        return self[1]
+
+
+def between(point, start, end):
+    """True where point lies on the segment, short of both its ends."""
+    (x, y), (x1, y1), (x2, y2) = point, start, end
+    if point in (start, end) or (x - x1) * (y2 - y1) != (y - y1) * (x2 - x1):
+        return False
+    return min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2)
+
+
+class Drawing:
+    """Instances, labels and wires of one schematic, checked for shorts and opens when closed."""
+
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.rows = {row[0]: row for row in sizing.devices(sizes)}
+        self.devices = {}
+        self.ports = {}
+        self.labels = []
+        self.wires = []
+        self.pins = []
+
+    def __contains__(self, name):
+        return name in self.rows
+
+    def device(self, name, column, y, gate_side):
+        """A fet with its drain-source line at column and its gate towards gate_side (-1 or 1)."""
+        _, role, *nets = self.rows[name]
+        size = self.sizes[role]
+
+        # xschem mirrors a flipped symbol about its origin
+        flip = 1 if gate_side > 0 else 0
+        x = column + 20 if flip else column - 20
+        attributes = DEVICE_TEMPLATE.format(name=name, **size)
+        self.devices[name] = f"C {{sky130_fd_pr/{size['model']}.sym}} {x} {y} 0 {flip} {{{attributes}}}"
+        pins = {}
+        for pin, net in zip("dgsb", nets):
+            dx, dy = PIN_OFFSETS[size["model"]][pin]
+            pins[pin] = Pin(x - dx if flip else x + dx, y + dy, net)
+            self.pins.append((pins[pin], f"{name} {pin}"))
+        return pins
+
+    def wire(self, *points, net=None):
+        """A run of wires through points, on the net of the first pin among them unless given."""
+        net = net or next(point.net for point in points if isinstance(point, Pin))
+        for start, end in zip(points, points[1:]):
+            self.wires.append((net, tuple(start), tuple(end)))
+        return Pin(*points[-1], net)
+
+    def label(self, point, net=None, side=-1, symbol="lab_pin.sym"):
+        """A label whose text runs towards side."""
+        net = net or point.net
+        flip = 1 if side > 0 else 0
+        self.labels.append(f"C {{{symbol}}} {point[0]} {point[1]} 0 {flip} {{name=l{len(self.labels) + 1} lab={net}}}")
+        self.pins.append((Pin(*point, net), f"label {net}"))
+
+    def name(self, point, net, side=-1):
+        self.label(point, net, side, "lab_wire.sym")
+
+    def port(self, point, net, side):
+        """A port whose arrow points away from its wire, towards side."""
+        index, direction = next((index, direction) for index, (port, direction) in enumerate(sizing.PORTS, 1)
+                                if port == net)
+        flip = 1 if (side > 0) == (direction == "in") else 0
+        self.ports[index] = f"C {{{PIN_SYMBOLS[direction]}}} {point[0]} {point[1]} 0 {flip} {{name=p{index} lab={net}}}"
+        self.pins.append((Pin(*point, net), f"port {net}"))
+
+    def body(self, pins):
+        """The body led across the annotation, away from the gate, to a supply label."""
+        side = 1 if pins["b"].x > pins["g"].x else -1
+        self.label(self.wire(pins["b"], (pins["b"].x + side * BODY_STUB, pins["b"].y)), side=side)
+
+    #------------------------------------------------------------------
+    # Closing checks
+    #------------------------------------------------------------------
+
+    def points(self):
+        points = {}
+        for pin, owner in self.pins:
+            points.setdefault(tuple(pin), []).append((pin.net, owner))
+        for net, start, end in self.wires:
+            for point in (start, end):
+                points.setdefault(point, []).append((net, f"wire of {net}"))
+        return points
+
+    def split(self):
+        """Every wire cut where an end or a pin of its own net lies along it; any other is a short."""
+        points = self.points()
+        pieces = []
+        for net, start, end in self.wires:
+            cuts = []
+            for point, users in points.items():
+                if not between(point, start, end):
+                    continue
+                foreign = [owner for other, owner in users if other != net]
+                if foreign:
+                    raise DrawingError(f"wire of {net} from {start} to {end} runs through {foreign[0]} at {point}")
+                cuts.append(point)
+            cuts.sort(key=lambda point: abs(point[0] - start[0]) + abs(point[1] - start[1]))
+            ends = [start, *cuts, end]
+            pieces += [(net, a, b) for a, b in zip(ends, ends[1:])]
+        self.wires = pieces
+
+    def close(self):
+        """Checks that each point holds one net and two ends at least, and that each net is named."""
+        self.split()
+        points = self.points()
+        for point, users in points.items():
+            nets = {net for net, _ in users}
+            if len(nets) > 1:
+                raise DrawingError(f"nets {', '.join(sorted(nets))} meet at {point}")
+            if len(users) == 1:
+                raise DrawingError(f"{users[0][1]} at {point} is left open")
+
+        # xschem names a net without a label itself, so each joined piece needs one
+        parent = {point: point for point in points}
+
+        def root(point):
+            while parent[point] != point:
+                parent[point] = parent[parent[point]]
+                point = parent[point]
+            return point
+
+        for _, start, end in self.wires:
+            parent[root(start)] = root(end)
+        named = {root(tuple(pin)) for pin, owner in self.pins if owner.startswith(("label", "port"))}
+        for point, users in points.items():
+            if root(point) not in named:
+                raise DrawingError(f"net {users[0][0]} at {point} carries no label")
+
+    def text(self, header):
+        self.close()
+        devices = [self.devices[name] for name in self.rows]
+        ports = [self.ports[index] for index in sorted(self.ports)]
+        wires = [f"N {a[0]} {a[1]} {b[0]} {b[1]} {{lab={net}}}" for net, a, b in self.wires]
+        return "\n".join([VERSION, "G {}", "K {}", "V {}", "S {}", "E {}", header,
+                          *ports, *devices, *self.labels, *wires]) + "\n"
+
+
+#----------------------------------------------------------------------
+# Schematic
+#----------------------------------------------------------------------
+
+def draw_half(drawing, side, names, input_y, vss_y):
+    """One side of the amplifier, from its latch down to its input; side -1 is the left."""
+    latch_p, latch_n, precharge, precharge_pq, isolation, input_device, inverter_p, inverter_n = names
+    stack, tie = side * STACK, side * TIE
+    input_port, output_port = SIDE_PORTS[side]
+
+    # latch, gates towards the middle
+    upper = drawing.device(latch_p, stack, LATCH_P, -side)
+    lower = drawing.device(latch_n, stack, LATCH_N, -side)
+    drawing.wire(upper["s"], (stack, VDD_RAIL))
+    drawing.wire(upper["d"], lower["d"])
+    drawing.wire(upper["g"], lower["g"])
+    drawing.body(upper)
+    drawing.body(lower)
+    drawing.name((stack, NAME_Y), upper["d"].net, -side)
+
+    # cross-coupling, each drain over to the other side's gates
+    crossing = LP_CROSSING if side < 0 else LN_CROSSING
+    drawing.wire((stack, crossing), (-tie, crossing), net=upper["d"].net)
+
+    # lp and ln precharge, a row lower so that the annotations clear
+    switch = drawing.device(precharge, side * PRECHARGE, FEED - 30, side)
+    drawing.wire(switch["s"], (side * PRECHARGE, VDD_RAIL))
+    drawing.wire(switch["d"], (stack, FEED))
+    drawing.label(switch["g"], side=side)
+    drawing.body(switch)
+
+    # output inverter
+    pull_up = drawing.device(inverter_p, side * INVERTER, FEED - 70, -side)
+    pull_down = drawing.device(inverter_n, side * INVERTER, FEED + 70, -side)
+    drawing.wire(pull_up["s"], (side * INVERTER, VDD_RAIL))
+    drawing.wire(pull_up["g"], pull_down["g"])
+    drawing.wire(pull_up["d"], pull_down["d"])
+    drawing.wire(pull_down["s"], (side * INVERTER, vss_y))
+    drawing.wire(switch["d"], (side * (INVERTER - 40), FEED))
+    output = drawing.wire((side * INVERTER, FEED), (side * EDGE, FEED), net=pull_up["d"].net)
+    drawing.port(output, output_port, side)
+    drawing.body(pull_up)
+    drawing.body(pull_down)
+
+    # p and q precharge, beside their node
+    node = lower["s"]
+    if precharge_pq in drawing:
+        switch = drawing.device(precharge_pq, side * PRECHARGE, node.y + 50, side)
+        drawing.wire(switch["d"], (stack, switch["d"].y))
+        supply = drawing.wire(switch["s"], (switch["s"].x, switch["s"].y - 20))
+        drawing.label(supply, side=side)
+        drawing.label(switch["g"], side=side)
+        drawing.body(switch)
+    drawing.name((stack, node.y + 30), node.net, -side)
+
+    # input isolation
+    if isolation in drawing:
+        switch = drawing.device(isolation, stack, ISOLATION, side)
+        drawing.wire(node, switch["d"])
+        drawing.label(switch["g"], side=side)
+        drawing.body(switch)
+        node = switch["s"]
+        drawing.name((stack, (node.y + input_y - 30) // 2), node.net, -side)
+
+    # input device, gate outwards, bodies of the pair joined in the middle
+    device = drawing.device(input_device, stack, input_y, side)
+    drawing.wire(node, device["d"])
+    gate = drawing.wire(device["g"], (device["g"].x + side * 40, input_y))
+    drawing.port(gate, input_port, side)
+    drawing.wire(device["s"], (0, input_y + 30))
+    drawing.wire(device["b"], (0, input_y))
+
+
+def draw_tail(drawing, input_y, vss_y):
+    tail_y = input_y + 30
+    device_y = input_y + TAIL_DROP
+
+    # tail on the enable
+    tail = drawing.device("Mtail", 0, device_y, -1)
+    drawing.wire((0, tail_y), tail["d"])
+    drawing.wire(tail["s"], (0, vss_y))
+    clock = drawing.wire(tail["g"], (tail["g"].x - 40, device_y))
+    drawing.port(clock, "clk", -1)
+    drawing.body(tail)
+    drawing.name((0, tail_y + 20), tail["d"].net, -1)
+
+    # strong tail of the two-step tail, on the delayed enable
+    if "Mtails" in drawing:
+        strong = drawing.device("Mtails", STRONG_TAIL, device_y, -1)
+        drawing.wire((STACK, tail_y), (STRONG_TAIL, tail_y), strong["d"])
+        drawing.wire(strong["s"], (STRONG_TAIL, vss_y))
+        drawing.label(strong["g"], side=-1)
+        drawing.body(strong)
+
+
+def draw_delay(drawing, top):
+    """The two inverters that delay the enable into clkd, below the core."""
+    stage_y = top + 30
+    middle = stage_y + 70
+    previous = None
+    for index, (pull_up, pull_down) in enumerate((("Mdp1", "Mdn1"), ("Mdp2", "Mdn2"))):
+        column = -DELAY + index * 2 * DELAY
+        upper = drawing.device(pull_up, column, stage_y, -1)
+        lower = drawing.device(pull_down, column, stage_y + 140, -1)
+        drawing.wire(upper["g"], lower["g"])
+        drawing.wire(upper["d"], lower["d"])
+        drawing.label(drawing.wire(upper["s"], (column, upper["s"].y - 20)), side=-1)
+        drawing.label(drawing.wire(lower["s"], (column, lower["s"].y + 20)), side=-1)
+        drawing.body(upper)
+        drawing.body(lower)
+        if previous is None:
+            start = drawing.wire((column - 40, middle), (column - 80, middle), net=upper["g"].net)
+            drawing.label(start, side=-1)
+        else:
+            drawing.wire(previous, (column - 40, middle))
+            drawing.name((column - 60, middle), previous.net, -1)
+        previous = Pin(column, middle, upper["d"].net)
+    drawing.label(drawing.wire(previous, (previous.x + 80, middle)), side=1)
+
 
 def schematic(sizes, source):
-    lines = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"T {{{HEADER.format(source=source)}}} 0 -200 0 0 0.3 0.3 {{}}"]
+    drawing = Drawing(sizes)
+    input_y = INPUT + (INPUT_SHIFT if "Misp" in drawing else 0)
+    vss_y = input_y + VSS_DROP
 
-    # ports
-    for index, (port, direction) in enumerate(sizing.PORTS):
-        lines.append(f"C {{{PIN_SYMBOLS[direction]}}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={port}}}")
+    for side, names in ((-1, [left for left, _ in HALVES]), (1, [right for _, right in HALVES])):
+        draw_half(drawing, side, names, input_y, vss_y)
 
-    # devices present in the topology, each pin tied by a label
-    label = 0
-    for index, (name, role, *nets) in enumerate(sizing.devices(sizes)):
-        size = sizes[role]
-        x, y = 200 + (index % 5) * 200, (index // 5) * 200
-        attributes = DEVICE_TEMPLATE.format(name=name, **size)
-        lines.append(f"C {{sky130_fd_pr/{size['model']}.sym}} {x} {y} 0 0 {{{attributes}}}")
-        for pin, net in zip("dgsb", nets):
-            dx, dy = PIN_OFFSETS[size['model']][pin]
-            label += 1
-            flip = 1 if pin == "g" else 0
-            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} lab={net}}}")
-    return "\n".join(lines) + "\n"
+    # one label for the bodies of the input pair
+    drawing.label((0, input_y), "vss")
+    draw_tail(drawing, input_y, vss_y)
+    if "Mdp1" in drawing:
+        draw_delay(drawing, vss_y + DELAY_DROP)
 
+    # supply rails
+    drawing.wire((-EDGE, VDD_RAIL), (INVERTER, VDD_RAIL), net="vdd")
+    drawing.port((-EDGE, VDD_RAIL), "vdd", -1)
+    drawing.wire((-EDGE, vss_y), (INVERTER, vss_y), net="vss")
+    drawing.port((-EDGE, vss_y), "vss", -1)
+
+    header = f"T {{{HEADER.format(source=source)}}} {-EDGE} {VDD_RAIL - 100} 0 0 0.3 0.3 {{}}"
+    return drawing.text(header)
+
+
+#----------------------------------------------------------------------
+# Symbol
+#----------------------------------------------------------------------
 
 def symbol(source):
     inputs = [port for port, direction in sizing.PORTS if direction == "in"]
@@ -61,12 +389,16 @@ def symbol(source):
     lines = [VERSION, "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
              "V {}", "S {}", "E {}",
-             "B 4 -60 -80 60 80 {}",
-             "T {@symname} 0 -100 0 0 0.3 0.3 {hcenter=true}",
-             "T {@name} 0 85 0 0 0.25 0.25 {hcenter=true}",
+             "L 4 -60 -80 60 -80 {}",
+             "L 4 60 -80 60 80 {}",
+             "L 4 60 80 -60 80 {}",
+             "L 4 -60 80 -60 -80 {}",
+             "T {@symname} 10 -102 0 0 0.25 0.25 {}",
+             "T {@name} 10 82 0 0 0.25 0.25 {}",
              f"T {{{HEADER.format(source=source)}}} -60 110 0 0 0.1 0.1 {{}}"]
 
-    # pins in port order, so that the subcircuit's port list follows it
+    # pins in port order, so that the subcircuit's port list follows it;
+    # the testbenches wire to these places
     places = {}
     for index, port in enumerate(inputs):
         places[port] = (-80, -40 + index * 40, "left")
@@ -82,9 +414,9 @@ def symbol(source):
         elif side == "right":
             lines += [f"L 4 60 {y} {x} {y} {{}}", f"T {{{port}}} 55 {y - 6} 0 1 0.2 0.2 {{}}"]
         elif side == "top":
-            lines += [f"L 4 0 -80 0 {y} {{}}", f"T {{{port}}} 5 -78 0 0 0.2 0.2 {{}}"]
+            lines += [f"L 4 0 -80 0 {y} {{}}", f"T {{{port}}} 0 -76 0 0 0.2 0.2 {{hcenter=true}}"]
         else:
-            lines += [f"L 4 0 80 0 {y} {{}}", f"T {{{port}}} 5 62 0 0 0.2 0.2 {{}}"]
+            lines += [f"L 4 0 80 0 {y} {{}}", f"T {{{port}}} 0 60 0 0 0.2 0.2 {{hcenter=true}}"]
     return "\n".join(lines) + "\n"
 
 
