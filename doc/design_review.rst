@@ -41,7 +41,7 @@ The findings of the first review are listed in the following table.
      - high
      - 0.1 fF on ``p`` alone moves the trip point by tens of mV, and a dummy gated to vss on a diffusion of ``p`` is an extra device.
      - ``p``/``q`` and ``lp``/``ln`` are drawn as mirror images that cross once each, and dummies are tied wholly to vss. The drawn point's extracted capacitances and trip points are in section 5. Its crossing of ``p`` and ``q`` leaves 81.5 aF more on ``p`` and a trip point of +3.9 to +6.0 mV.
-     - Section 5, and the first-cut sizing note, section 5. The mean is listed under ``strongarm:spec:offset``. The symmetry report is ``zinlatch:layoutcheck``.
+     - Section 5, and the first-cut sizing note, section 5. The mean is listed under ``strongarm:spec:offset``. The symmetry report is a rule of ``make check-layout`` (Layout rules of strongarm_sa, sections 1 to 3). Its prediction of the mean from the capacitance differences misses by a ratio of 4.7 (same page, section 4), listed under ``zinlatch:predict``.
    * - R6
      - high
      - An offset search fixed at +-100 mV pins at its end when a fault moves the trip point by hundreds of mV, so the fault goes unseen.

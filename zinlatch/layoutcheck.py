@@ -408,6 +408,7 @@ def sensitivity_cases(subckt):
     signals = set(wiring.NETS)
     cases = [("extracted", "", 0, subckt)]
     cases += [("probe", node, PROBE_AF, probed(subckt, node, PROBE_AF)) for node in PROBES]
+    cases += [("half_probe", node, PROBE_AF / 2, probed(subckt, node, PROBE_AF / 2)) for node in ("p", "q")]
 
     # where the systematic offset comes from
     cases += [
@@ -454,7 +455,8 @@ def run_sensitivity(extracted, out, jobs=None):
         f"# source {extracted}, subcircuit {CELL}",
         f"# layout commit {wiring.layout_commit()} (last commit of {' and '.join(wiring.LAYOUT_SOURCES)})",
         "# offset bench at tt, nominal devices, trip point to 0.01 mV; probe rows add a capacitor to vss",
-        "# on one node; the last rows split coupling capacitors to vss or short every resistor",
+        "# on one node, half_probe rows half as much; the last rows split coupling capacitors to vss or",
+        "# short every resistor",
         "case,node,added_af,trip_mv",
     ]
     lines += [f"{name},{node},{added:g},{trip:.4f}" for name, node, added, trip in rows]

@@ -9,7 +9,8 @@ Two commands cover the project. Both run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | Writes every view from source: the schematic and symbol from `sizes/strongarm_sa.toml`, the LVS netlist, the testbench decks, the GDS and the LEF, and rebuilds the sizer's point into `build/sizes/` |
-| `make check` | Builds the views, runs the unit tests and then `signoff run signoff/strongarm.toml` |
+| `make check` | Builds the views, runs the unit tests and the layout rules (`make check-layout`), and then `signoff run signoff/strongarm.toml` |
+| `make check-layout` | Judges the guard ring, the output shields and the symmetry of `p`/`q` and `lp`/`ln` on the built GDS and the netlist of `signoff extract`, one line a rule |
 
 The device and wiring data that the sizer reads, the sizer itself and the schematic study of a sizes file are made by the targets below, outside CI.
 
@@ -28,6 +29,8 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make feasibility SIZES=FILE [GRID=FILE] [WIRING=FILE]` | Runs the schematic of a sizes file with the wiring table (and a grid's stand-ins for undrawn nets) at the five corners, 40 samples on signoff's seeds and 40 on seeds 101 to 140, the referral factors at tt, ss_cold and ff_hot, and the energy split at ff_hot, into `build/feasibility/` |
 | `make gds SIZES=FILE` | Draws the GDS and LEF of another sizes file into `build/`; the script refuses a width off the 5 nm grid, a finger under the kit's 0.42 x 0.15 um, a finger count other than two in the input pair and one elsewhere, and the two-step tail and input isolation, which it does not draw yet |
 | `make split SIZES=FILE [GRID=FILE]` | Splits the decision bench's energy at ff_hot and 5 mV by where the charge goes, from one run with probes on the device groups |
+| `make symmetry-sensitivity` | Simulates the trip point of the extracted cell at tt with 100 aF added to each of `p`, `q`, `lp` and `ln`, into `data/symmetry_sensitivity_strongarm_sa.csv`, which the symmetry rule reads |
+| `make symmetry-predict` | Compares the systematic offset that the capacitance differences predict with the offset row's mean at tt from the last `signoff run` |
 | `python3 -m zinlatch.offset_study compare\|conditioning` | Compares the trip points and transients of two offset bench forms on the run folders of two `signoff sim` runs, or reruns such folders with one and with two conditioning periods at 0.01 mV |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
