@@ -140,6 +140,8 @@ The tests in ``tests/test_layoutcheck.py`` judge small GDS cells written by ``te
      - each node of each pair larger by 1 aF more than the limit
      - fails in both orders, passes 1 aF inside
 
+Three more tests edit a copy of the drawn cell's GDS. As drawn, the ring and both shields pass. With the metal 1 ring removed (and the ``vss`` name moved to li1), the ring fails on metal 1. With the shield above ``outp`` cut over 16 % of the wire's length at its inner end, that side reads 84.0 % and fails, while ``outn`` still passes.
+
 The planted fault ``cut_guard_ring`` erases 1 um of the left side of the drawn ring on tap, its contacts, li1 and metal 1. Run by ``signoff run --only faults`` on a copy of the project at commit 18228e4 whose configuration held that fault alone, it printed "pass cut_guard_ring: the command exited with 2 and printed 'guard ring open'" in 5 s. The gap was reported near (0.21, 2.39) um on all three layers.
 
 6 Runs

@@ -307,3 +307,64 @@ def test_command_fails_when_inputs_are_missing(tmp_path):
     assert result.stdout.count("FAIL") == 5
     assert "cannot be judged: " in result.stdout and "nothere.gds: no such file" in result.stdout
     assert "nothere.spice: no such file" in result.stdout
+
+
+#----------------------------------------------------------------------
+# The drawn cell
+#----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    result = subprocess.run(["make", "-s", "gds"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    folder = tmp_path_factory.mktemp("drawn")
+    layout = cells.db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / "strongarm_sa.gds"))
+    layout.top_cell().flatten(True)
+    return layout, folder
+
+
+def edited_drawing(drawn, name, edit):
+    layout, folder = drawn
+    copy = layout.dup()
+    edit(copy, copy.top_cell())
+    path = folder / f"{name}.gds"
+    copy.write(str(path))
+    return layoutcheck.load_gds(path)
+
+
+def test_drawn_cell_passes_ring_and_shields(drawn):
+    cell = edited_drawing(drawn, "as_drawn", lambda layout, top: None)
+    assert layoutcheck.guard_ring(cell)[0]
+    assert all(passed for _, passed, _ in layoutcheck.shields(cell))
+
+
+def test_drawn_cell_without_a_metal_1_ring_fails(drawn):
+    def strip(layout, top):
+        met1 = layout.layer(*cells.MET1)
+        ring = cells.db.Region(top.shapes(met1)).merged()
+        box = ring.bbox()
+        frame = cells.db.Region(box) - cells.db.Region(box.enlarged(-300, -300))
+        top.shapes(met1).clear()
+        top.shapes(met1).insert(ring - frame)
+        # the vss pin was on the metal 1 ring, so the li1 ring takes the name
+        top.shapes(layout.layer(*cells.LI1_TEXT)).insert(cells.db.Text("vss", cells.db.Trans(box.left + 115, box.center().y)))
+    passed, text = layoutcheck.guard_ring(edited_drawing(drawn, "no_met1_ring", strip))
+    assert not passed
+    assert text.startswith("guard ring open on met1")
+
+
+def test_drawn_cell_with_a_shield_cut_over_15_percent_fails(drawn):
+    def cut(layout, top):
+        met2 = layout.layer(*cells.MET2)
+        cell = layoutcheck.load_gds(ROOT / "build" / "gds" / "strongarm_sa.gds")
+        wire = layoutcheck.net_shapes(cell, "outp", "met2").bbox()
+        inner = wire.right
+        gap = cells.db.Box(inner - round(0.16 * wire.width()), wire.top, inner + 500, wire.top + 400)
+        shapes = cells.db.Region(top.shapes(met2)) - cells.db.Region(gap)
+        top.shapes(met2).clear()
+        top.shapes(met2).insert(shapes)
+    found = {name: (passed, text) for name, passed, text in layoutcheck.shields(edited_drawing(drawn, "cut_shield", cut))}
+    assert not found["outp"][0]
+    assert "84.0 % above, 100.0 % below" in found["outp"][1]
+    assert found["outn"][0]
