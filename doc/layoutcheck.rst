@@ -81,7 +81,7 @@ The outputs run on metal 1 from the inverters' drains and only their last 1.70 u
 4 Second check of the sensitivity
 ---------------------------------
 
-The capacitance differences of both pairs predict the systematic offset. ``make symmetry-predict`` compares that prediction with the mean trip point of the offset row at tt from the last ``signoff run``. The prediction is +1.11 mV (+1.53 mV from ``p``/``q`` and -0.41 mV from ``lp``/``ln``). The offset row's mean of the 40 samples at tt was +5.26 mV in the run on the drawn cell at commit aa1f0f2, and the nominal trip point is +5.00 mV. The sign agrees, but the ratio is 4.7, so the check misses. The miss is listed under ``zinlatch:predict``.
+The capacitance differences of both pairs predict the systematic offset. ``make symmetry-predict`` compares that prediction with the mean trip point of the offset row at tt from the last ``signoff run``. The prediction is +1.11 mV (+1.53 mV from ``p``/``q`` and -0.41 mV from ``lp``/``ln``). The offset row's mean of the 40 samples at tt was +5.26 mV (sigma 9.99 mV) in the run on the drawn cell at commit aa1f0f2, and again in ``.ci/run`` at commit 2882839; the nominal trip point is +5.00 mV. The sign agrees, but the ratio is 4.7, so the check misses. The miss is listed under ``zinlatch:predict``.
 
 The sensitivity runs also split where the systematic offset comes from. Each row of the following table changes the extracted netlist in one way and gives its nominal trip point at tt.
 
@@ -142,7 +142,7 @@ The tests in ``tests/test_layoutcheck.py`` judge small GDS cells written by ``te
 
 Three more tests edit a copy of the drawn cell's GDS. As drawn, the ring and both shields pass. With the metal 1 ring removed (and the ``vss`` name moved to li1), the ring fails on metal 1. With the shield above ``outp`` cut over 16 % of the wire's length at its inner end, that side reads 84.0 % and fails, while ``outn`` still passes.
 
-The planted fault ``cut_guard_ring`` erases 1 um of the left side of the drawn ring on tap, its contacts, li1 and metal 1. Run by ``signoff run --only faults`` on a copy of the project at commit 18228e4 whose configuration held that fault alone, it printed "pass cut_guard_ring: the command exited with 2 and printed 'guard ring open'" in 5 s. The gap was reported near (0.21, 2.39) um on all three layers.
+The planted fault ``cut_guard_ring`` erases 1 um of the left side of the drawn ring on tap, its contacts, li1 and metal 1. Run by ``signoff run --only faults`` on a copy of the project at commit 18228e4 whose configuration held that fault alone, it printed "pass cut_guard_ring: the command exited with 2 and printed 'guard ring open'" in 5 s. The gap was reported near (0.21, 2.39) um on all three layers. In the full ``.ci/run`` at commit 2882839 the faults group caught it again with the same text, beside output_short.
 
 6 Runs
 ------
@@ -159,7 +159,9 @@ The figures on this page come from the runs in the following table.
      - section 2, and the split of section 4
    * - ``make check-layout`` at commit 18228e4
      - section 3
-   * - ``signoff run signoff/strongarm.toml`` at commit aa1f0f2
+   * - ``signoff run signoff/strongarm.toml`` at commit aa1f0f2, and ``.ci/run`` with ``make symmetry-predict`` at commit 2882839
      - the offset row's mean in section 4
+   * - ``.ci/run`` at commit 2882839, from a fresh clone with an empty HOME
+     - section 3 again, and cut_guard_ring caught in the full faults group
    * - ``signoff run --only faults``, cut_guard_ring alone, at commit 18228e4
      - the fault in section 5

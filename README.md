@@ -79,6 +79,8 @@ The folders are listed below.
 | sizer rebuild, last round simulated | `make sized` | 2.3 | 2 |
 | offset, 120 samples and five nominal runs | `signoff sim signoff/strongarm.toml offset` | 11.1 | 24 |
 | output_short and half_width_input | `signoff run signoff/strongarm.toml --only faults` (23.9), less the clean offset run that it repeats | 12.8 | 5 and 16 |
-| all built steps | | 32.4 | 114 for every step |
+| layout rules | `make check-layout`, after the extraction of the signoff run | 0.005 | - |
+| cut_guard_ring | `signoff run signoff/strongarm.toml --only faults` on a copy holding output_short and cut_guard_ring alone (0.13 for both with the clean build) | under 0.1 | - |
+| all built steps | | 32.5 | 114 for every step |
 
-The layout generator's tests (`tests/test_layout.py`) take 0.4 of the unit tests' 5.7 CPU minutes; the unit tests took 4.3 CPU minutes on an idle machine at commit 146924e. The whole `.ci/run` of commit 14f2430 took 10 min 1 s wall and 28.4 CPU minutes on eight cores, and pinned to two cores with `taskset -c 0,1` 27 min 13 s wall and 31.2 CPU minutes. The noise, aggressor, kickback and latch_imbalance steps of the plan are not built yet.
+The layout generator's tests (`tests/test_layout.py`) take 0.4 of the unit tests' 5.7 CPU minutes; the unit tests took 4.3 CPU minutes on an idle machine at commit 146924e. The whole `.ci/run` of commit 14f2430 took 10 min 1 s wall and 28.4 CPU minutes on eight cores, and pinned to two cores with `taskset -c 0,1` 27 min 13 s wall and 31.2 CPU minutes. The layout rules and cut_guard_ring were timed at commit 2882839, the layout rules on the extraction of `signoff extract`. The whole `.ci/run` of commit 2882839, pinned to two cores with `taskset -c 0,1` from a fresh clone with an empty HOME, took 20 min 23 s wall and 25.5 CPU minutes (706 unit tests passed and 6 expected failures, in 4 min 3 s; SIGNOFF OPEN with spec and faults open, exit status 0). The noise, aggressor, kickback and latch_imbalance steps of the plan are not built yet.
