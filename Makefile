@@ -10,6 +10,8 @@ XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC)
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 BENCHES   = decision offset
+SPEC     ?= specs/strongarm.toml
+LIMITS    = signoff/strongarm.limits.toml
 
 # The sizer's rebuild must repeat the committed point bit for bit, and
 # OpenBLAS picks its kernels by processor. The machine image fixes them
@@ -65,7 +67,19 @@ schematic-png: build/xschem/$(CELL).sch
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
-build/benches/%.spice: xschem/tb/%.sch xschem/$(CELL).sym
+# Every bench reads its load, common mode, enable timing and levels
+# from this include, rewritten when the spec file or its name changes.
+# A missing spec file is left to the writer, so that its message names
+# the file.
+build/spec.path: FORCE
+	mkdir -p build
+	echo '$(SPEC)' | cmp -s - $@ || echo '$(SPEC)' > $@
+
+build/benches/conditions.spice: $(wildcard $(SPEC)) build/spec.path $(LIMITS) zinlatch/conditions.py zinlatch/spec.py
+	rm -f $@
+	$(PYTHON) -m zinlatch.conditions $(SPEC) --out $@
+
+build/benches/%.spice: xschem/tb/%.sch xschem/$(CELL).sym build/benches/conditions.spice
 	mkdir -p build/benches
 	cd xschem/tb && $(XSCHEM) --tcl 'set undo_type memory' -o ../../build/benches -N $*.spice $*.sch
 	test -s $@
@@ -94,8 +108,6 @@ install-views: build/xschem/$(CELL).sch build/lef/$(CELL).lef
 #----------------------------------------------------------------------
 # Device and wiring data
 #----------------------------------------------------------------------
-
-SPEC = specs/strongarm.toml
 
 # gm/ID tables, one ngspice process a corner, corners in parallel
 tables:

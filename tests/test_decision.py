@@ -12,6 +12,8 @@ STEP = 1e-12
 EDGE = 20e-12
 RISES = (1e-9, 5e-9, 9e-9)
 HIGH = 2e-9
+DELAY_LEVELS = (0.05, -0.05)
+ENERGY_LEVELS = (0.05, -0.05, 0.005, -0.005)
 
 
 def ramp(time, start, width):
@@ -75,8 +77,8 @@ def folder_of(tmp_path, **per_level):
     return tmp_path
 
 
-def figures(folder):
-    lines, notes = benches.decision_report(folder, VDD)
+def figures(folder, delay_levels=DELAY_LEVELS, energy_levels=ENERGY_LEVELS):
+    lines, notes = benches.decision_report(folder, VDD, delay_levels, energy_levels)
     return dict(lines), notes
 
 
@@ -98,6 +100,12 @@ def test_energy_takes_the_worse_level_in_either_order(tmp_path):
         assert values["energy_fj"] == pytest.approx(VDD * 78e-15 * 1e15, rel=2e-3)
 
 
+def test_energy_counts_only_the_energy_levels(tmp_path):
+    values, _ = figures(folder_of(tmp_path, **{"0.005": {"supply_charge": 70e-15}}), energy_levels=(0.05, -0.05))
+    assert values["energy_fj"] == pytest.approx(VDD * 58e-15 * 1e15, rel=2e-3)
+    assert values["energy_p5_fj"] == pytest.approx(VDD * 78e-15 * 1e15, rel=2e-3)
+
+
 #----------------------------------------------------------------------
 # Delay
 #----------------------------------------------------------------------
@@ -110,6 +118,14 @@ def test_delay_is_the_slower_polarity_in_either_order(tmp_path):
     values, _ = figures(folder_of(tmp_path / "b", **{"-0.05": {"delay": 300e-12}}))
     assert values["delay_ps"] == pytest.approx(300, abs=1)
     assert values["delay_p50_ps"] == pytest.approx(150, abs=1)
+
+
+def test_delay_counts_every_delay_level_and_no_other(tmp_path):
+    folder_of(tmp_path, **{"-0.005": {"delay": 400e-12}})
+    values, _ = figures(tmp_path)
+    assert values["delay_ps"] == pytest.approx(150, abs=1)
+    values, _ = figures(tmp_path, delay_levels=ENERGY_LEVELS)
+    assert values["delay_ps"] == pytest.approx(400, abs=1)
 
 
 def test_delay_waits_for_a_loser_pulse_just_over_half_supply(tmp_path):
@@ -206,5 +222,53 @@ def test_two_periods_fail(tmp_path):
         figures(tmp_path)
 
 
+def test_missing_delay_level_fails(tmp_path):
+    folder_of(tmp_path)
+    with pytest.raises(benches.BenchError, match="no waveform at 20 mV"):
+        figures(tmp_path, delay_levels=(0.05, -0.05, 0.02))
+
+
+def test_no_energy_level_fails(tmp_path):
+    folder_of(tmp_path)
+    with pytest.raises(benches.BenchError, match="at least one"):
+        figures(tmp_path, energy_levels=())
+
+
+#----------------------------------------------------------------------
+# Command line
+#----------------------------------------------------------------------
+
+CONDITIONS = """* conditions of a test
+.csparam delay_levels=2
+.csparam delay_level_1=0.05
+.csparam delay_level_2=-0.05
+.csparam energy_levels=4
+.csparam energy_level_1=0.05
+.csparam energy_level_2=-0.05
+.csparam energy_level_3=0.005
+.csparam energy_level_4=-0.005
+"""
+
+
+def test_command_line_reads_its_levels_from_the_conditions(tmp_path, capsys):
+    (tmp_path / "waves").mkdir()
+    folder_of(tmp_path / "waves", **{"0.005": {"supply_charge": 70e-15}})
+    include = tmp_path / "conditions.spice"
+    include.write_text(CONDITIONS)
+    assert benches.main(["decision", "--dir", str(tmp_path / "waves"), "--vdd", "1.8", "--conditions", str(include)]) == 0
+    assert f"energy_fj = {VDD * 78:.6g}" in capsys.readouterr().out
+    include.write_text(CONDITIONS.replace(".csparam energy_level_3=0.005\n", ""))
+    assert benches.main(["decision", "--dir", str(tmp_path / "waves"), "--vdd", "1.8", "--conditions", str(include)]) == 1
+    assert "no energy_level_3" in capsys.readouterr().err
+
+
 def test_command_line_exits_nonzero_on_missing_folder(tmp_path, capsys):
-    assert benches.main(["decision", "--dir", str(tmp_path / "none"), "--vdd", "1.8"]) == 1
+    include = tmp_path / "conditions.spice"
+    include.write_text(CONDITIONS)
+    assert benches.main(["decision", "--dir", str(tmp_path / "none"), "--vdd", "1.8", "--conditions", str(include)]) == 1
+
+
+def test_command_line_exits_nonzero_on_missing_conditions(tmp_path, capsys):
+    folder_of(tmp_path)
+    assert benches.main(["decision", "--dir", str(tmp_path), "--vdd", "1.8", "--conditions", str(tmp_path / "none")]) == 1
+    assert "no conditions file" in capsys.readouterr().err

@@ -2,8 +2,6 @@
 # test_energy_hand.py   decision bench energy against hand figures
 #----------------------------------------------------------------------
 
-import re
-
 import pytest
 
 import decks
@@ -15,9 +13,11 @@ LOAD = 20e-15
 
 def run(folder, load):
     netlist = decks.need(decks.ROOT / "build" / "netlist" / "strongarm_sa.spice")
-    body = re.sub(r"(?m)^(Cout[pn] \S+ \S+) 20f", rf"\1 {load:g}", decks.bench_body("decision"))
+    body = decks.bench_body("decision")
+    assert body.count(".param cload=20f\n") == 1
+    body = body.replace(".param cload=20f\n", f".param cload={load:g}\n")
     decks.run(folder, "decision bench at tt, schematic", [*decks.kit_lines(), f".include {netlist}"], body)
-    lines, _ = benches.decision_report(folder, VDD)
+    lines, _ = benches.decision_report(folder, VDD, (0.05, -0.05), (0.05, -0.05, 0.005, -0.005))
     return dict(lines)
 
 

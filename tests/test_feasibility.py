@@ -44,7 +44,8 @@ def report(split=None, factors=None):
         entry["split"] = split
     if factors is not None:
         entry["factors"] = factors
-    return {"sizes": "sizes/x.toml", "wiring": "data/w.csv", "grid": None, "corners": {"ff_hot": entry}}
+    return {"sizes": "sizes/x.toml", "wiring": "data/w.csv", "grid": None, "split_level_mv": 5.0, "load_ff": 20.0,
+            "corners": {"ff_hot": entry}}
 
 
 def test_page_lists_the_split_and_the_factors():

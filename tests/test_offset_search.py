@@ -7,7 +7,7 @@ import re
 import pytest
 
 import decks
-from zinlatch import offset_study, runs
+from zinlatch import offset_study
 
 LIMIT_MV = 30
 HISTORY_MV = 1
@@ -158,7 +158,7 @@ def test_one_conditioning_period_gives_the_trip_points_of_two_without_pq_switche
         fine = offset_study.form(body, periods, fine=True)
         offset, history, output = kit_case(tmp_path / str(periods), decks.CASES / "strongarm_sa_weak_reset.spice",
                                            vdd=1.62, body=fine, **SS_COLD)
-        assert f"tran 5p {runs.OFFSET_TIMING[periods][2]} " in fine
+        assert f".param off_periods={periods}\n" in fine
         found[periods] = (offset + history, offset - history)
     print(f"weak reset without p/q, ss_cold: trip points {found[1]} mV after one period, {found[2]} after two")
     assert abs(found[1][0] - found[2][0]) <= 0.05 and abs(found[1][1] - found[2][1]) <= 0.05

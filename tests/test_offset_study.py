@@ -100,15 +100,14 @@ def test_compare_of_different_samples_is_refused(tmp_path):
 def test_two_period_form_moves_every_time_by_one_period():
     body = decks.bench_body("offset")
     two = offset_study.form(body, 2, fine=True)
-    assert two.count("7.3n {") == 2 and two.count("7.35n {") == 2
-    assert two.count("tran 5p 10.3n ") == 2 and two.count("at=10.25n") == 4
-    assert offset_study.FINE in two and "3.3n {" not in two
+    assert two.count(".param off_periods=2\n") == 1 and ".param off_periods=1\n" not in two
+    assert offset_study.FINE in two
     assert offset_study.form(body, 1) == body
 
 
 def test_bench_with_moved_timing_or_resolution_is_refused():
     body = decks.bench_body("offset")
     with pytest.raises(runs.RunError, match="timing has moved"):
-        runs.offset_periods(body.replace("at=6.25n", "at=6.2n", 1), 2)
+        runs.offset_periods(body.replace(".param off_periods=1", ".param off_periods=3", 1), 2)
     with pytest.raises(offset_study.StudyError, match="no resolution"):
         offset_study.form(body.replace("let resolution = 0.000105", "let resolution = 0.0002"), 2, fine=True)

@@ -2,6 +2,8 @@
 # test_sizer.py   hand equations, goals and the written sizes
 #----------------------------------------------------------------------
 
+import copy
+import dataclasses
 import math
 import re
 
@@ -264,6 +266,24 @@ def test_load_energy_is_c_v_squared(inputs):
     split = sizer.hand(inputs, table, "ff_hot", 1.98)["energy_split"]
     assert split["load"] == pytest.approx(20e-15 * 1.98 ** 2)
     assert split["enable"] == pytest.approx(sizer.capacitances(inputs, table, "ff_hot")["clk"] * 1.98 ** 2)
+
+
+def test_hand_model_takes_load_and_delay_input_from_the_spec(inputs):
+    table = dict(sizes.load(SIZED))
+    plain = sizer.hand(inputs, table, "tt", 1.8)
+    other = copy.copy(inputs)
+    other.spec = dataclasses.replace(inputs.spec, load_output_ff=30.0, input_delay_differentials_mv=(25.0, 60.0))
+    moved = sizer.hand(other, table, "tt", 1.8)
+    assert moved["energy_split"]["load"] == pytest.approx(30e-15 * 1.8 ** 2)
+
+    # 10 fF more on the output stage, and the regeneration from 25 mV in place of 50
+    node = plain["node"]["out"]
+    output = plain["delay_split"]["output"]
+    assert moved["delay_split"]["output"] - output == pytest.approx(output * 10e-15 / (node + 20e-15))
+    regeneration = plain["delay_split"]["regeneration"]
+    assert regeneration > 0
+    gm_tau = regeneration / math.log(1.8 / (2 * plain["gain"] * 0.05))
+    assert moved["delay_split"]["regeneration"] - regeneration == pytest.approx(gm_tau * math.log(2))
 
 
 #----------------------------------------------------------------------

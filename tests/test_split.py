@@ -108,7 +108,7 @@ def test_deck_runs_one_level_and_writes_the_probes():
     text, probes = split.probe(runs.split_fingers(subckt()))
     deck = split.deck(CORNERS["tt"], text, LEVEL, split.vectors(probes, clkd=False))
     assert "foreach" not in deck and deck.count(".control") == 1
-    assert "alterparam vid = 0.005" in deck and "tran 5p 13n 0 10p" in deck
+    assert "alterparam vid = 0.005" in deck and "tran 5p $&t_dec_stop 0 10p" in deck
     assert "i(v.xdut.vprobe_input_q)" in deck.split("wrdata")[1]
 
 

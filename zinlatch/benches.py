@@ -11,11 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import conditions, spice
 
 DECISION_COLUMNS = ("time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vdut)", "i(vsense)")
-DELAY_LEVEL = 0.05
-ENERGY_LEVELS = (0.05, 0.005)
 
 
 class BenchError(Exception):
@@ -114,24 +112,34 @@ def decision(wave, vdd, level):
     }
 
 
-def decision_files(folder):
-    """{level in V: path} of the decision bench's waveform files."""
+def decision_files(folder, levels):
+    """{level in V: path} of the decision bench's waveform files, which must hold every one of levels."""
     found = {}
     for path in sorted(Path(folder).glob("decision_*")):
         match = re.fullmatch(r"decision_([-+]?\d*\.?\d+(?:e[-+]?\d+)?)", path.name)
         if not match:
             raise BenchError(f"{path}: not a decision waveform name")
         found[float(match[1])] = path
-    for level in ENERGY_LEVELS:
-        for signed in (level, -level):
-            if not any(math.isclose(signed, key, rel_tol=1e-9) for key in found):
-                raise BenchError(f"{folder}: no waveform at {signed * 1e3:g} mV")
+    for level in levels:
+        if not any(math.isclose(level, key, rel_tol=1e-9) for key in found):
+            raise BenchError(f"{folder}: no waveform at {level * 1e3:g} mV")
     return found
 
 
-def decision_report(folder, vdd):
-    """The figures of the decision bench, as (name, value) lines in print order."""
-    results = {level: decision(read_wrdata(path, DECISION_COLUMNS), vdd, level) for level, path in decision_files(folder).items()}
+def chosen(level, levels):
+    return any(math.isclose(level, other, rel_tol=1e-9) for other in levels)
+
+
+def decision_report(folder, vdd, delay_levels, energy_levels):
+    """The figures of the decision bench, as (name, value) lines in print order.
+
+    delay_ps is the slowest decision over delay_levels, and energy_fj the largest over
+    energy_levels (V, signed).
+    """
+    if not delay_levels or not energy_levels:
+        raise BenchError("the decision bench needs at least one delay level and one energy level")
+    results = {level: decision(read_wrdata(path, DECISION_COLUMNS), vdd, level)
+               for level, path in decision_files(folder, [*delay_levels, *energy_levels]).items()}
     lines, notes = [], []
     for level, result in sorted(results.items()):
         tag = f"{'p' if level > 0 else 'n'}{abs(level) * 1e3:g}"
@@ -144,13 +152,13 @@ def decision_report(folder, vdd):
         if not result["correct"]:
             notes.append(f"wrong or unfinished decision at {level * 1e3:g} mV")
 
-    delays = [result["delay"] for level, result in results.items() if math.isclose(abs(level), DELAY_LEVEL)]
-    if all(delay is not None for delay in delays):
-        lines.append(("delay_ps", max(delays) * 1e12))
+    delays = {level: result["delay"] for level, result in results.items() if chosen(level, delay_levels)}
+    failed = sorted(level for level, delay in delays.items() if delay is None)
+    if failed:
+        notes.append(f"delay_ps is not printed, because the {failed[0] * 1e3:g} mV decision failed")
     else:
-        notes.append("delay_ps is not printed, because a 50 mV decision failed")
-    worst = max((result for level, result in results.items() if any(math.isclose(abs(level), chosen) for chosen in ENERGY_LEVELS)),
-                key=lambda result: result["energy"])
+        lines.append(("delay_ps", max(delays.values()) * 1e12))
+    worst = max((result for level, result in results.items() if chosen(level, energy_levels)), key=lambda result: result["energy"])
     lines += [("energy_fj", worst["energy"] * 1e15), ("clock_energy_fj", worst["clock_energy"] * 1e15)]
     return lines, notes
 
@@ -164,12 +172,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=["decision"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
+    parser.add_argument("--conditions", default="build/benches/conditions.spice",
+                        help="the conditions include that the bench was built with, for its delay and energy levels")
     arguments = parser.parse_args(argv)
     if arguments.vdd is None:
         parser.error("give --vdd, or run under signoff, which sets SIGNOFF_VDD")
     try:
-        lines, notes = decision_report(arguments.dir, arguments.vdd)
-    except BenchError as error:
+        delay, energy = conditions.decision_levels(arguments.conditions)
+        lines, notes = decision_report(arguments.dir, arguments.vdd, delay, energy)
+    except (BenchError, conditions.ConditionsError) as error:
         print(f"decision bench: {error}", file=sys.stderr)
         return 1
     for note in notes:

@@ -19,7 +19,6 @@ from . import wiring as wiring_table
 
 SEED_SETS = {"signoff": range(1, 41), "fresh": range(101, 141)}
 SPLIT_CORNER = "ff_hot"
-SPLIT_LEVEL_V = 0.005
 FACTOR_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -39,8 +38,11 @@ def statistics(values):
 def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None, jobs=None, sample_corners=None,
         grid_path=None):
     """Offsets of every seed, the nominal history and the decision figures at each corner, and the
-    energy split at ff_hot and 5 mV where ff_hot is run. grid_path's wiring stand-ins join the wiring."""
+    energy split at ff_hot and the spec file's smallest energy differential where ff_hot is run.
+    grid_path's wiring stand-ins join the wiring."""
     spec = specification.load(spec_path)
+    split_level = min(spec.input_energy_differentials_mv) / 1e3
+    load = spec.load_output_ff / 1e15
     chosen = [corner for corner in spec.corners if corners is None or corner["name"] in corners]
     wiring = wiring_table.read(wiring_path)
     if grid_path:
@@ -69,7 +71,7 @@ def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None
                 figures, notes = runs.decision(where, corner, cell)
                 return entry, {"figures": figures, "notes": notes}
             if kind == "split":
-                return entry, split.split(where, corner, cell, SPLIT_LEVEL_V, spec.load_output_ff * 1e-15)
+                return entry, split.split(where, corner, cell, split_level, load)
             if kind == "factors":
                 return entry, referral.point(where, corner, Path(sizes_path).read_text(), wiring, ["input", "latch_n"],
                                              with_decision=False, with_start=False)
@@ -81,7 +83,7 @@ def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None
         results = list(pool.map(one, work))
 
     report = {"sizes": str(sizes_path), "wiring": str(wiring_path), "grid": str(grid_path) if grid_path else None,
-              "corners": {}}
+              "split_level_mv": split_level * 1e3, "load_ff": spec.load_output_ff, "corners": {}}
     for (corner, kind, seed), found in results:
         entry = report["corners"].setdefault(corner["name"], {"samples": {name: {} for name in sets}})
         if kind == "decision":
@@ -108,7 +110,7 @@ def run(sizes_path, spec_path, wiring_path, folder, corners=None, seed_sets=None
 
 
 SPLIT_LABELS = {
-    "load_fj":               "Load, 20 fF",
+    "load_fj":               "Load, {load_ff:g} fF",
     "inverters_fj":          "Output inverters beyond the load",
     "lp_ln_fj":              "lp and ln",
     "p_q_fj":                "p and q",
@@ -163,7 +165,7 @@ def rst(report, title, command):
         lines.append("   * - " + "\n     - ".join(cells))
     found = report["corners"].get(SPLIT_CORNER, {}).get("split")
     if found:
-        lines += ["", f"The energy split at {SPLIT_CORNER} and {SPLIT_LEVEL_V * 1e3:g} mV, from one probed run of the decision "
+        lines += ["", f"The energy split at {SPLIT_CORNER} and {report['split_level_mv']:g} mV, from one probed run of the decision "
                   "bench, is listed in the following table.", ""]
         if "error" in found:
             lines.append(f"The probed run failed: {found['error']}")
@@ -172,7 +174,7 @@ def rst(report, title, command):
             for name, value in found.items():
                 unit = {"fj": "fJ", "ps": "ps", "v": "V"}[name.rsplit("_", 1)[1]]
                 text = f"{value:.2f}" if unit == "V" else f"{value:.1f}"
-                lines.append(f"   * - {SPLIT_LABELS.get(name, name)}\n     - {text} {unit}")
+                lines.append(f"   * - {SPLIT_LABELS.get(name, name).format(load_ff=report['load_ff'])}\n     - {text} {unit}")
     return "\n".join(lines) + "\n"
 
 

@@ -107,11 +107,13 @@ def toml_text(table, comment):
 # Runs of one point
 #----------------------------------------------------------------------
 
+# read 50 ps before the decision's enable edge
 START_CONTROL = """.control
 set num_threads=1
-tran 5p 8.3n 0 10p
-meas tran vpstart find v(xdut.p) at=8.25n
-meas tran vqstart find v(xdut.q) at=8.25n
+tran 5p $&t_off_edge 0 10p
+let before = t_off_edge - 50e-12
+meas tran vpstart find v(xdut.p) at=$&before
+meas tran vqstart find v(xdut.q) at=$&before
 let start = (vpstart + vqstart) / 2
 echo pq_start_v = $&start
 .endc

@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import benches, spice
+from . import benches, conditions, spice
 from . import sizes as sizing
 from . import writer
 
@@ -18,14 +18,10 @@ CELL = "strongarm_sa"
 OFFSET_LINE = re.compile(r"^(offset_mv|history_mv)\s*=\s*(\S+)", re.MULTILINE)
 SUBCKT = re.compile(rf"(?ms)^\.subckt {CELL}\b.*?^\.ends\b[^\n]*\n")
 
-# The offset bench conditions for one clock period of 4 ns before its
-# decision. A form with more periods moves the input switch, the end of
-# the transient and the read on by whole periods.
-# periods  input switch      transient end     read
-OFFSET_TIMING = {
-    1: ("3.3n", "3.35n", "6.3n", "6.25n"),
-    2: ("7.3n", "7.35n", "10.3n", "10.25n"),
-}
+# conditions include of the benches, and the offset bench's count of
+# conditioning periods in it
+INCLUDE = "conditions.spice"
+OFFSET_PERIODS = ".param off_periods=1\n"
 
 
 class RunError(Exception):
@@ -161,27 +157,32 @@ def with_wiring(subckt, wiring):
 # Benches
 #----------------------------------------------------------------------
 
-def bench_body(name, vdd):
-    """The netlisted bench without xschem's copy of the amplifier, at the supply vdd."""
-    path = ROOT / "build" / "benches" / f"{name}.spice"
-    if not path.is_file():
-        raise RunError(f"{path} is missing: run 'make benches' first")
+def bench_body(name, vdd, folder=None):
+    """The netlisted bench without xschem's copy of the amplifier, at the supply vdd, with its
+    conditions include read in. folder holds the built benches, build/benches by default."""
+    folder = Path(folder) if folder else ROOT / "build" / "benches"
+    path = folder / f"{name}.spice"
+    include = folder / INCLUDE
+    for needed in (path, include):
+        if not needed.is_file():
+            raise RunError(f"{needed} is missing: run 'make benches' first")
     text = SUBCKT.sub("", path.read_text()).replace("\n.end\n", "\n")
     if text.count(".param vdd=1.8\n") != 1:
         raise RunError(f"{path}: the bench sets its supply other than by '.param vdd=1.8'")
+    if text.count(f".include {INCLUDE}\n") != 1:
+        raise RunError(f"{path}: the bench does not read its conditions by one '.include {INCLUDE}'")
+    text = text.replace(f".include {INCLUDE}\n", include.read_text())
     return text.replace(".param vdd=1.8\n", f".param vdd={vdd:g}\n")
 
 
 def offset_periods(body, periods):
     """The offset bench's text with the given number of conditioning periods."""
-    committed = OFFSET_TIMING[1]
-    counts = {f"{committed[0]} {{": 2, f"{committed[1]} {{": 2, f"tran 5p {committed[2]} ": 2, f"at={committed[3]}": 4}
-    for text, count in counts.items():
-        if body.count(text) != count:
-            raise RunError(f"the offset bench holds {body.count(text)} of {text!r}, not {count}: its timing has moved")
-    switch, settle, end, read = OFFSET_TIMING[periods]
-    body = body.replace(f"{committed[0]} {{", f"{switch} {{").replace(f"{committed[1]} {{", f"{settle} {{")
-    return body.replace(f"tran 5p {committed[2]} ", f"tran 5p {end} ").replace(f"at={committed[3]}", f"at={read}")
+    if not isinstance(periods, int) or periods < 1:
+        raise RunError(f"{periods!r} conditioning periods: a whole number of at least 1 is needed")
+    if body.count(OFFSET_PERIODS) != 1:
+        raise RunError(f"the offset bench holds {body.count(OFFSET_PERIODS)} of {OFFSET_PERIODS.strip()!r}, not 1: "
+                       "its timing has moved")
+    return body.replace(OFFSET_PERIODS, f".param off_periods={periods}\n")
 
 
 def deck(title, corner, cell, bench, seed=None, parameters=None):
@@ -205,5 +206,9 @@ def offset(folder, corner, cell, seed=None, parameters=None):
 def decision(folder, corner, cell):
     """The decision bench's figures ({name: value}) and notes, from its own waveforms."""
     spice.run(folder, deck(f"decision of {CELL} at {corner['name']}", corner, cell, "decision"))
-    lines, notes = benches.decision_report(folder, corner["vdd"])
+    try:
+        delay, energy = conditions.decision_levels(ROOT / "build" / "benches" / INCLUDE)
+    except conditions.ConditionsError as error:
+        raise RunError(str(error)) from None
+    lines, notes = benches.decision_report(folder, corner["vdd"], delay, energy)
     return dict(lines), notes

@@ -27,8 +27,6 @@ FREE = ("tail", "input", "latch_n", "precharge", "inverter_p")
 SNAP_UM = 0.01
 SLACK = 0.005       # margin that SLSQP keeps on every goal, for the snap to 10 nm
 ROUNDS = 3          # sizing and simulation rounds at most
-LOAD_F = 20e-15
-DELAY_INPUT_V = 0.05
 
 
 class SizerError(Exception):
@@ -213,6 +211,8 @@ def hand(inputs, table, corner, start_v):
     figures = inputs.figures[corner]
     vdd = inputs.corners[corner]["vdd"]
     common_mode = inputs.spec.common_mode_v(vdd)
+    load = inputs.spec.load_output_ff / 1e15
+    delay_input = min(inputs.spec.input_delay_differentials_mv) / 1e3
     node = capacitances(inputs, table, corner)
     width = {role: entry["w"] for role, entry in table.items()}
     input_length = table["input"]["l"]
@@ -235,14 +235,14 @@ def hand(inputs, table, corner, start_v):
 
     # regeneration and output
     gm_latch = width["latch_n"] * figures.get("latch_n_gm") + width["latch_p"] * figures.get("latch_p_gm")
-    regeneration = node["l"] / gm_latch * max(math.log(vdd / (2 * gain * DELAY_INPUT_V)), 0.0)
-    output = (node["out"] + LOAD_F) * vdd / 2 / (width["inverter_p"] * figures.get("inverter_p_id"))
+    regeneration = node["l"] / gm_latch * max(math.log(vdd / (2 * gain * delay_input)), 0.0)
+    output = (node["out"] + load) * vdd / 2 / (width["inverter_p"] * figures.get("inverter_p_id"))
 
     # charge from the supply and the enable in one period
     channel = 2 * width["input"] * figures.get("input_cgg_on", input_length) \
         * max(common_mode - figures.get("input_vth", input_length), 0.0)
     energy = {
-        "load":       LOAD_F * vdd ** 2,
+        "load":       load * vdd ** 2,
         "inverters":  node["out"] * vdd ** 2,
         "lp_ln":      node["l"] * (vdd + threshold_p) * vdd,
         "p_q":        2 * node["p"] * start_v * vdd,

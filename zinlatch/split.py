@@ -127,7 +127,7 @@ def deck(corner, cell, level, saved):
         "set wr_vecnames",
         f"alterparam vid = {level:g}",
         "reset",
-        "tran 5p 13n 0 10p",
+        "tran 5p $&t_dec_stop 0 10p",
         f"wrdata {WAVE} {' '.join(saved)}",
         ".endc",
     ]) + "\n"
@@ -250,7 +250,7 @@ def main(argv=None):
     parser.add_argument("sizes")
     parser.add_argument("--spec", default="specs/strongarm.toml")
     parser.add_argument("--corner", default="ff_hot")
-    parser.add_argument("--level", type=float, default=0.005, help="input differential, V")
+    parser.add_argument("--level", type=float, help="input differential, V; the spec file's smallest energy differential by default")
     parser.add_argument("--wiring", default="data/wiring_strongarm_sa.csv")
     parser.add_argument("--grid", help="grid file whose [wiring_standin] joins the wiring")
     parser.add_argument("--lp-ln-drop", type=float, help="print the time until lp and ln have fallen by this much, V")
@@ -266,7 +266,8 @@ def main(argv=None):
             wiring = referral.wiring_with_standin(wiring, referral.load_grid(arguments.grid), arguments.grid)
         work = Path(arguments.work)
         cell = runs.with_wiring(runs.split_fingers(runs.netlist(arguments.sizes, work / "netlist")), wiring)
-        found = split(work / "run", corner, cell, arguments.level, spec.load_output_ff * 1e-15, arguments.lp_ln_drop)
+        level = arguments.level if arguments.level is not None else min(spec.input_energy_differentials_mv) / 1e3
+        found = split(work / "run", corner, cell, level, spec.load_output_ff / 1e15, arguments.lp_ln_drop)
     except (SplitError, runs.RunError, specification.SpecError, wiring_table.WiringError, referral.ReferralError,
             sizing.SizesError) as error:
         print(f"split: {error}", file=sys.stderr)

@@ -22,29 +22,30 @@ C {lab_pin.sym} -500 230 0 0 {name=l11 lab=0}
 C {vsource.sym} -400 200 0 0 {name=Vbuf value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -400 170 0 0 {name=l12 lab=vbuf}
 C {lab_pin.sym} -400 230 0 0 {name=l13 lab=0}
-C {vsource.sym} -300 200 0 0 {name=Vclk value="pulse(0 \{vdd\} 0.3n 20p 20p 1.98n 4n)" savecurrent=false}
+C {vsource.sym} -300 200 0 0 {name=Vclk value="pulse(0 \{vdd\} \{t_off_start\} \{t_edge\} \{t_edge\} \{t_high - t_edge\} \{t_period\})" savecurrent=false}
 C {lab_pin.sym} -300 170 0 0 {name=l14 lab=clk_in}
 C {lab_pin.sym} -300 230 0 0 {name=l15 lab=0}
 C {vsource.sym} -200 200 0 0 {name=Vsense value=0 savecurrent=false}
 C {lab_pin.sym} -200 170 0 0 {name=l16 lab=clk_drive}
 C {lab_pin.sym} -200 230 0 0 {name=l17 lab=clk}
-C {vsource.sym} -100 200 0 0 {name=Vinp value="pwl(0 \{vcm + vpre / 2\} 3.3n \{vcm + vpre / 2\} 3.35n \{vcm + vid / 2\})" savecurrent=false}
+C {vsource.sym} -100 200 0 0 {name=Vinp value="pwl(0 \{vcm + vpre / 2\} \{t_off_switch\} \{vcm + vpre / 2\} \{t_off_switch + t_step\} \{vcm + vid / 2\})" savecurrent=false}
 C {lab_pin.sym} -100 170 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} -100 230 0 0 {name=l19 lab=0}
-C {vsource.sym} 0 200 0 0 {name=Vinn value="pwl(0 \{vcm - vpre / 2\} 3.3n \{vcm - vpre / 2\} 3.35n \{vcm - vid / 2\})" savecurrent=false}
+C {vsource.sym} 0 200 0 0 {name=Vinn value="pwl(0 \{vcm - vpre / 2\} \{t_off_switch\} \{vcm - vpre / 2\} \{t_off_switch + t_step\} \{vcm - vid / 2\})" savecurrent=false}
 C {lab_pin.sym} 0 170 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=0}
-C {capa.sym} 200 200 0 0 {name=Coutp value=20f m=1}
+C {capa.sym} 200 200 0 0 {name=Coutp value="\{cload\}" m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l22 lab=outp}
 C {lab_pin.sym} 200 230 0 0 {name=l23 lab=0}
-C {capa.sym} 300 200 0 0 {name=Coutn value=20f m=1}
+C {capa.sym} 300 200 0 0 {name=Coutn value="\{cload\}" m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l24 lab=outn}
 C {lab_pin.sym} 300 230 0 0 {name=l25 lab=0}
 C {code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value="
+.include conditions.spice
 .param vdd=1.8
 .param vid=0
 .param vpre=0.2
-.param vcm=\{vdd - 0.025\}
+.param vcm=\{vdd - vcm_below\}
 .control
 set num_threads=1
 
@@ -91,9 +92,9 @@ foreach pre 0.2 -0.2
   while state = 0
     alterparam vid = $&level
     reset
-    tran 5p 6.3n 0 10p
-    meas tran vp find v(outp) at=6.25n
-    meas tran vn find v(outn) at=6.25n
+    tran 5p $&t_off_stop 0 10p
+    meas tran vp find v(outp) at=$&t_off_read
+    meas tran vn find v(outn) at=$&t_off_read
     let steps = steps + 1
     let transients = transients + 1
     if vp > vn
@@ -133,9 +134,9 @@ foreach pre 0.2 -0.2
       let level = (low + high) / 2
       alterparam vid = $&level
       reset
-      tran 5p 6.3n 0 10p
-      meas tran vp find v(outp) at=6.25n
-      meas tran vn find v(outn) at=6.25n
+      tran 5p $&t_off_stop 0 10p
+      meas tran vp find v(outp) at=$&t_off_read
+      meas tran vn find v(outn) at=$&t_off_read
       let transients = transients + 1
       if vp > vn
         let high = level

@@ -8,7 +8,7 @@ Two commands cover the project. Both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | Writes every view from source: the schematic and symbol from `sizes/strongarm_sa.toml`, the LVS netlist, the testbench decks, the GDS and the LEF, and rebuilds the sizer's point into `build/sizes/` |
+| `make` | Writes every view from source: the schematic and symbol from `sizes/strongarm_sa.toml`, the LVS netlist, the testbench decks with their conditions from the spec file `specs/strongarm.toml` (another with `SPEC=FILE`), the GDS and the LEF, and rebuilds the sizer's point into `build/sizes/` |
 | `make check` | Builds the views, runs the unit tests and the layout rules (`make check-layout`), and then `signoff run signoff/strongarm.toml` |
 | `make check-layout` | Judges the guard ring, the output shields and the symmetry of `p`/`q` and `lp`/`ln` on the built GDS and the netlist of `signoff extract`, one line a rule |
 
@@ -32,6 +32,8 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make symmetry-sensitivity` | Simulates the trip point of the extracted cell at tt with 100 aF added to each of `p`, `q`, `lp` and `ln`, into `data/symmetry_sensitivity_strongarm_sa.csv`, which the symmetry rule reads |
 | `make symmetry-predict` | Compares the systematic offset that the capacitance differences predict with the offset row's mean at tt from the last `signoff run` |
 | `python3 -m zinlatch.offset_study compare\|conditioning` | Compares the trip points and transients of two offset bench forms on the run folders of two `signoff sim` runs, or reruns such folders with one and with two conditioning periods at 0.01 mV |
+
+The testbenches hold no operating condition of their own. `make benches` writes the load, common mode, enable timing and decision levels of the spec file into `build/benches/conditions.spice`, which every bench includes, and refuses a spec file whose timing the benches cannot honour (`doc/benches.rst`).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
 
@@ -64,7 +66,7 @@ The folders are listed below.
 | `lef/` | The committed LEF view |
 | `signoff/` | Sign-off configuration, the locked specification and the list of open items |
 | `tests/` | Unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet, sizing notes and the design review table |
+| `doc/` | Datasheet, sizing notes, the bench conditions and the design review table |
 
 ## 4 CI
 
