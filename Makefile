@@ -83,6 +83,7 @@ build/benches/%.spice: xschem/tb/%.sch xschem/$(CELL).sym build/benches/conditio
 	mkdir -p build/benches
 	cd xschem/tb && $(XSCHEM) --tcl 'set undo_type memory' -o ../../build/benches -N $*.spice $*.sch
 	test -s $@
+	$(PYTHON) -m zinlatch.conditions $(SPEC) --check-driver $@ || (rm -f $@; exit 1)
 
 #----------------------------------------------------------------------
 # Layout

@@ -41,6 +41,8 @@ The include sets the parameters in the following table. The values are those of 
      - the same keys, each alone
      - 0.05, -0.05, and 0.05, -0.05, 0.005, -0.005
 
+The enable driver (``enable.driver``, sky130_fd_sc_hd__clkbuf_4) is a kit cell placed in each bench's schematic, so no parameter can choose it. ``make benches`` checks each built deck against the spec file instead, and deletes a deck whose enable is driven by another cell, with a message that names the key.
+
 The supply is not a condition of the include. Each bench holds ``.param vdd=1.8`` for a run by hand, and ``signoff`` and ``zinlatch.runs`` set the corner's supply after it.
 
 2 Schedule

@@ -120,6 +120,7 @@ def test_common_mode_50_mV_below_vdd_reaches_the_offset_deck(project, tmp_path):
     (("output_ff = 20", 'output_ff = "twenty"'), "specs/garbled.toml", ["specs/garbled.toml", "load.output_ff"]),
     (("duty_pct  = 50", "duty_pct  = 99"), "specs/garbled.toml", ["specs/garbled.toml", "enable.duty_pct"]),
     (("[load]", "[load"), "specs/garbled.toml", ["specs/garbled.toml", "line"]),
+    (("clkbuf_4", "clkbuf_8"), "specs/garbled.toml", ["specs/garbled.toml", "enable.driver", "decision.spice"]),
 ])
 def test_missing_or_garbled_spec_stops_the_benches(project, edit, spec_name, words):
     if edit:
@@ -130,5 +131,6 @@ def test_missing_or_garbled_spec_stops_the_benches(project, edit, spec_name, wor
     assert made.returncode != 0
     for word in words:
         assert word in made.stderr, made.stderr
-    assert not (project / "build" / "benches" / "conditions.spice").exists()
+    left = "decision.spice" if edit and "clkbuf_8" in edit[1] else "conditions.spice"
+    assert not (project / "build" / "benches" / left).exists()
     (project / spec_name).unlink(missing_ok=True)

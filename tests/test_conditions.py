@@ -161,6 +161,42 @@ def test_command_line_refuses_a_missing_or_garbled_spec_naming_file_and_key(tmp_
 
 
 #----------------------------------------------------------------------
+# Enable driver
+#----------------------------------------------------------------------
+
+DECK = """* decision bench
+xclk clk_in 0 0 vbuf vbuf clk_drive sky130_fd_sc_hd__clkbuf_4
+xdut clk inp inn outp outn vdd 0 strongarm_sa
+"""
+
+
+def test_bench_with_the_spec_driver_is_taken(tmp_path):
+    deck = tmp_path / "decision.spice"
+    deck.write_text(DECK)
+    conditions.check_driver(spec.load(SPEC), deck)
+    assert conditions.main([str(SPEC), "--check-driver", str(deck)]) == 0
+
+
+@pytest.mark.parametrize("deck_text, driver, words", [
+    (DECK.replace("clkbuf_4", "clkbuf_8"), None, "driven by sky130_fd_sc_hd__clkbuf_8, where enable.driver"),
+    (DECK, "sky130_fd_sc_hd__clkbuf_8", "driven by sky130_fd_sc_hd__clkbuf_4, where enable.driver"),
+    (DECK.replace("xclk", "xbuf"), None, "0 enable drivers"),
+    (DECK + "xclk a 0 0 vbuf vbuf b sky130_fd_sc_hd__clkbuf_8\n", None, "2 enable drivers"),
+])
+def test_bench_with_another_driver_or_none_is_refused(tmp_path, deck_text, driver, words):
+    deck = tmp_path / "decision.spice"
+    deck.write_text(deck_text)
+    path = edited(tmp_path, ('driver    = "sky130_fd_sc_hd__clkbuf_4"', f'driver    = "{driver}"')) if driver else SPEC
+    with pytest.raises(conditions.ConditionsError, match=words):
+        conditions.check_driver(spec.load(path), deck)
+
+
+def test_driver_check_of_a_missing_bench_fails(tmp_path, capsys):
+    assert conditions.main([str(SPEC), "--check-driver", str(tmp_path / "none.spice")]) == 1
+    assert "no such bench" in capsys.readouterr().err
+
+
+#----------------------------------------------------------------------
 # Reading an include back
 #----------------------------------------------------------------------
 

@@ -198,17 +198,45 @@ def decision_levels(path):
 
 
 #----------------------------------------------------------------------
+# Enable driver of a built bench
+#----------------------------------------------------------------------
+
+# The driver is a kit cell that the schematic instantiates, so no
+# parameter can choose it. The built deck is checked against the spec.
+def check_driver(spec, deck_path):
+    """Refuse a built bench whose enable is driven by another cell than the spec file's enable.driver."""
+    deck_path = Path(deck_path)
+    try:
+        text = deck_path.read_text()
+    except FileNotFoundError:
+        raise ConditionsError(f"{deck_path}: no such bench") from None
+    drivers = sorted(set(re.findall(r"(?m)^xclk\s.*?\s(\S+)\s*$", text, re.IGNORECASE)))
+    if len(drivers) != 1:
+        raise ConditionsError(f"{deck_path}: {len(drivers)} enable drivers (xclk), where the bench needs one")
+    if drivers[0] != spec.enable_driver:
+        raise ConditionsError(f"{deck_path}: the enable is driven by {drivers[0]}, where enable.driver in "
+                              f"{spec.path} is {spec.enable_driver}")
+
+
+#----------------------------------------------------------------------
 # Command line
 #----------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the bench conditions of a spec file as a SPICE include")
     parser.add_argument("spec")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--out", help="the include to write")
+    parser.add_argument("--check-driver", metavar="DECK", help="check a built bench's enable driver in place of writing")
     arguments = parser.parse_args(argv)
+    if (arguments.out is None) == (arguments.check_driver is None):
+        parser.error("give exactly one of --out and --check-driver")
     command = f"python3 -m zinlatch.conditions {arguments.spec} --out {arguments.out}"
     try:
-        written = text(specification.load(arguments.spec), command)
+        spec = specification.load(arguments.spec)
+        if arguments.check_driver:
+            check_driver(spec, arguments.check_driver)
+            return 0
+        written = text(spec, command)
     except (specification.SpecError, ConditionsError) as error:
         print(f"conditions: {error}", file=sys.stderr)
         return 1

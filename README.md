@@ -33,7 +33,7 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make symmetry-predict` | Compares the systematic offset that the capacitance differences predict with the offset row's mean at tt from the last `signoff run` |
 | `python3 -m zinlatch.offset_study compare\|conditioning` | Compares the trip points and transients of two offset bench forms on the run folders of two `signoff sim` runs, or reruns such folders with one and with two conditioning periods at 0.01 mV |
 
-The testbenches hold no operating condition of their own. `make benches` writes the load, common mode, enable timing and decision levels of the spec file into `build/benches/conditions.spice`, which every bench includes, and refuses a spec file whose timing the benches cannot honour (`doc/benches.rst`).
+The testbenches hold no operating condition of their own. `make benches` writes the load, common mode, enable timing and decision levels of the spec file into `build/benches/conditions.spice`, which every bench includes, checks that each bench drives its enable through the spec file's driver, and refuses a spec file whose timing the benches cannot honour (`doc/benches.rst`).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
 
