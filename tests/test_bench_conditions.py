@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 import decks
-from zinlatch import benches, conditions, runs, sizes
+from zinlatch import benches, conditions, runs, sizes, spec
 
 COPIED = ("Makefile", "xschem", "zinlatch", "specs", "signoff/strongarm.limits.toml")
 NETLIST = decks.ROOT / "build" / "netlist" / "strongarm_sa.spice"
@@ -109,6 +109,24 @@ def test_common_mode_50_mV_below_vdd_reaches_the_offset_deck(project, tmp_path):
     printed = decks.run(tmp_path, "offset bench operating point at tt", [*decks.kit_lines(), cell()], body)
     assert float(re.search(r"^common = (\S+)$", printed, re.MULTILINE)[1]) == pytest.approx(TT["vdd"] - 0.05, abs=1e-9)
     edit_spec(project, "common_below_vdd_mv     = 50", "common_below_vdd_mv     = 25")
+
+
+# The spec file puts a decision of vdiff at vdd - vdiff/2, and the bench
+# holds vdd - common_below_vdd_mv at every level (an open item).
+@pytest.mark.parametrize("differential_mv", [
+    50,
+    pytest.param(5, marks=pytest.mark.xfail(strict=True, reason="listed miss: the decision bench runs 5 mV at "
+                                            "vdd - 25 mV, not vdd - 2.5 mV (zinlatch:bench:decision_common_mode)")),
+])
+def test_decision_deck_common_mode_is_that_of_the_spec(tmp_path, differential_mv):
+    loaded = spec.load(decks.ROOT / "specs" / "strongarm.toml")
+    body = decks.bench_body("decision", TT["vdd"]).replace(".param vid=0\n", f".param vid={differential_mv / 1e3:g}\n")
+    control = re.compile(r"(?ms)^\.control\b.*?^\.endc\b[^\n]*\n")
+    assert len(control.findall(body)) == 1
+    body = control.sub(lambda _: ".control\nop\nlet common = (v(inp) + v(inn)) / 2\necho common = $&common\n.endc\n", body)
+    printed = decks.run(tmp_path, "decision bench operating point at tt", [*decks.kit_lines(), cell()], body)
+    common = float(re.search(r"^common = (\S+)$", printed, re.MULTILINE)[1])
+    assert common == pytest.approx(loaded.common_mode_v(TT["vdd"], differential_mv), abs=1e-9)
 
 
 #----------------------------------------------------------------------
