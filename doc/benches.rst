@@ -91,4 +91,43 @@ The bitlines are precharged to vdd, so the spec file puts a decision at a common
 4 Checks
 --------
 
-``tests/test_conditions.py`` evaluates the include with ngspice and compares the times with those that the benches held when they were typed by hand, for one and for two conditioning periods and for another period and duty. It also fails when a bench under ``xschem/tb/`` holds the spec file's load, common mode, period or high time as a literal. ``tests/test_bench_conditions.py`` works on a copy of the project. A load of 30 fF in the spec file gives a decision deck with 30 fF on each output, and the tt delay on the schematic rises by 35.0 ps against a hand figure of 32.4 ps (10 fF times vdd/2 over the 278 uA that the output inverter's PMOS draws at tt with its gate at 0 V and its drain at vdd/2). A common mode of 50 mV below vdd gives 1.75 V at the offset bench's inputs. Missing and garbled spec files stop ``make benches``.
+``tests/test_conditions.py`` evaluates the include with ngspice and compares the times with those that the benches held when they were typed by hand, for one and for two conditioning periods and for another period and duty. It also fails when a bench under ``xschem/tb/`` holds the spec file's load, common mode, period or high time as a literal. ``tests/test_bench_conditions.py`` works on a copy of the project. A load of 30 fF in the spec file gives a decision deck with 30 fF on each output, and the tt delay on the schematic rises from 247.5 ps to 282.5 ps, by 35.0 ps, against a hand figure of 32.4 ps (10 fF times vdd/2 over the 278 uA that the output inverter's PMOS draws at tt with its gate at 0 V and its drain at vdd/2). A common mode of 50 mV below vdd gives 1.75 V at the offset bench's inputs. Missing and garbled spec files stop ``make benches``. The figures of this paragraph were printed by ``python3 -m pytest -s tests/test_bench_conditions.py``, run at commit 60a1084.
+
+5 Sign-off before and after the include
+---------------------------------------
+
+The full ``make signoff`` was run on a fresh clone of commit 6b4b138, whose benches held their conditions typed by hand, and on the working tree of commit 9cf46bb, whose benches read the include. The figures of the two runs are compared in the following table. Each figure is the one of the run's ``spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Largest difference
+   * - delay, ps
+     - 324.886
+     - 473.722
+     - 493.364
+     - 229.959
+     - 259.830
+     - 0.000 ps
+   * - energy, fJ
+     - 314.992
+     - 214.035
+     - 247.456
+     - 353.286
+     - 420.777
+     - 0.0000 %
+   * - offset row, mV
+     -
+     -
+     -
+     -
+     - 37.995
+     - 0.0000 mV over the 125 offset runs
+
+Both runs ended ``SIGNOFF OPEN`` with the specification and the faults open. The offset row is given at its worst corner only; its 120 samples and five nominal runs gave the same trip point and history, to the fourth decimal in mV, in both runs.
