@@ -130,4 +130,4 @@ The full ``make signoff`` was run on a fresh clone of commit 6b4b138, whose benc
      - 37.995
      - 0.0000 mV over the 125 offset runs
 
-Both runs ended ``SIGNOFF OPEN`` with the specification and the faults open. The offset row is given at its worst corner only; its 120 samples and five nominal runs gave the same trip point and history, to the fourth decimal in mV, in both runs.
+Both runs ended ``SIGNOFF OPEN`` with the specification and the faults open. The offset row is given at its worst corner only; its 120 samples and five nominal runs gave the same trip point and history, to the fourth decimal in mV, in both runs. A second comparison ran ``signoff sim signoff/strongarm.toml decision`` and ``signoff sim signoff/strongarm.toml offset`` on fresh clones of commits 6b4b138 and 60a1084, side by side, and the two clones wrote the same ``spec/values.csv``, line for line, for each bench.

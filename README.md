@@ -85,4 +85,4 @@ The folders are listed below.
 | cut_guard_ring | `signoff run signoff/strongarm.toml --only faults` on a copy holding output_short and cut_guard_ring alone (0.13 for both with the clean build) | under 0.1 | - |
 | all built steps | | 32.5 | 114 for every step |
 
-The layout generator's tests (`tests/test_layout.py`) take 0.4 of the unit tests' 5.7 CPU minutes; the unit tests took 4.3 CPU minutes on an idle machine at commit 146924e. The whole `.ci/run` of commit 14f2430 took 10 min 1 s wall and 28.4 CPU minutes on eight cores, and pinned to two cores with `taskset -c 0,1` 27 min 13 s wall and 31.2 CPU minutes. The layout rules and cut_guard_ring were timed at commit 2882839, the layout rules on the extraction of `signoff extract`. The whole `.ci/run` of commit 2882839, pinned to two cores with `taskset -c 0,1` from a fresh clone with an empty HOME, took 20 min 23 s wall and 25.5 CPU minutes (706 unit tests passed and 6 expected failures, in 4 min 3 s; SIGNOFF OPEN with spec and faults open, exit status 0). The whole `.ci/run` of commit 60a1084, from a fresh clone with an empty HOME and timed with `/usr/bin/time`, took 16 min 35 s wall and 36.2 CPU minutes on eight cores, and pinned to two cores with `taskset -c 0,1` 29 min 5 s wall and 36.1 CPU minutes (754 unit tests passed and 7 expected failures, in 6 min 42 s on two cores; SIGNOFF OPEN with spec and faults open, exit status 0). The tests of the bench conditions (`tests/test_conditions.py` and `tests/test_bench_conditions.py`) add 0.6 CPU minutes: run side by side on two cores each, the unit tests of commit 6b4b138, before them, took 6.4 CPU minutes and those of commit 60a1084 7.0. The unit tests of 6b4b138 are those of 2882839, so most of the rise from the 2882839 run is the machine, which ran them 2 min 15 s slower in this session. The noise, aggressor, kickback and latch_imbalance steps of the plan are not built yet.
+The layout generator's tests (`tests/test_layout.py`) take 0.4 of the unit tests' 5.7 CPU minutes; the unit tests took 4.3 CPU minutes on an idle machine at commit 146924e. The whole `.ci/run` of commit 14f2430 took 10 min 1 s wall and 28.4 CPU minutes on eight cores, and pinned to two cores with `taskset -c 0,1` 27 min 13 s wall and 31.2 CPU minutes. The layout rules and cut_guard_ring were timed at commit 2882839, the layout rules on the extraction of `signoff extract`. The whole `.ci/run` of commit 2882839, pinned to two cores with `taskset -c 0,1` from a fresh clone with an empty HOME, took 20 min 23 s wall and 25.5 CPU minutes (706 unit tests passed and 6 expected failures, in 4 min 3 s; SIGNOFF OPEN with spec and faults open, exit status 0). The whole `.ci/run` of commit 60a1084, from a fresh clone with an empty HOME and timed with `/usr/bin/time`, took 16 min 35 s wall and 36.2 CPU minutes on eight cores, and pinned to two cores with `taskset -c 0,1` 29 min 5 s wall and 36.1 CPU minutes (754 unit tests passed and 7 expected failures, in 6 min 42 s on two cores; SIGNOFF OPEN with spec and faults open, exit status 0). The tests of the bench conditions (`tests/test_conditions.py` and `tests/test_bench_conditions.py`) add 0.6 CPU minutes: run side by side on two cores each, the unit tests of commit 6b4b138, before them, took 6.4 CPU minutes and those of commit 60a1084 7.0. The benches themselves cost the same with the include: run the same way, `signoff sim signoff/strongarm.toml offset` took 681.6 CPU seconds at 6b4b138 and 686.3 at 60a1084, and `make all` 118.1 and 115.0. The unit tests of 6b4b138 are those of 2882839, so most of the unit tests' rise from the 4 min 3 s of the 2882839 run is the machine's: the same tests took 2 min 15 s longer beside the runs of 60a1084. The noise, aggressor, kickback and latch_imbalance steps of the plan are not built yet.
