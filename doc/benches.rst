@@ -86,7 +86,7 @@ The writer refuses a spec file whose timing the benches cannot honour, with a me
 3 Common mode of the decision bench
 -----------------------------------
 
-The bitlines are precharged to vdd, so the spec file puts a decision at a common mode of vdd - vdiff/2 at the enable edge. The decision bench holds every differential at ``vdd - vcm_below``. At 50 mV the two agree, but the 5 mV decisions of the energy row are run at vdd - 25 mV, not at vdd - 2.5 mV. This departure is kept as it was, because the sizer's energy term reads the 5 mV energies of the referral grid, which were made with it. It is an open item in ``signoff/pending`` (``zinlatch:bench:decision_common_mode``), with the figures of the extracted block at the spec file's common mode, and a listed miss of ``tests/test_bench_conditions.py``, which compares the decision deck's common mode at 50 mV and at 5 mV with the spec file's.
+The bitlines are precharged to vdd, so the spec file puts a decision at a common mode of vdd - vdiff/2 at the enable edge. The decision bench holds every differential at ``vdd - vcm_below``. At 50 mV the two agree, but the 5 mV decisions of the energy row are run at vdd - 25 mV, not at vdd - 2.5 mV. This departure is kept as it was, because the sizer's energy term reads the 5 mV energies of the referral grid, which were made with it. It is written into the energy row's open item in ``signoff/pending`` (``strongarm:spec:energy``), with the figures of the extracted block at the spec file's common mode, and a listed miss of ``tests/test_bench_conditions.py``, which compares the decision deck's common mode at 50 mV and at 5 mV with the spec file's.
 
 4 Checks
 --------

@@ -116,7 +116,7 @@ def test_common_mode_50_mV_below_vdd_reaches_the_offset_deck(project, tmp_path):
 @pytest.mark.parametrize("differential_mv", [
     50,
     pytest.param(5, marks=pytest.mark.xfail(strict=True, reason="listed miss: the decision bench runs 5 mV at "
-                                            "vdd - 25 mV, not vdd - 2.5 mV (zinlatch:bench:decision_common_mode)")),
+                                            "vdd - 25 mV, not vdd - 2.5 mV (strongarm:spec:energy in signoff/pending)")),
 ])
 def test_decision_deck_common_mode_is_that_of_the_spec(tmp_path, differential_mv):
     loaded = spec.load(decks.ROOT / "specs" / "strongarm.toml")
