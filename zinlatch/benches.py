@@ -112,6 +112,11 @@ def decision(wave, vdd, level):
     }
 
 
+def chosen(level, levels):
+    """True where level is one of levels, to a part in 1e9."""
+    return any(math.isclose(level, other, rel_tol=1e-9) for other in levels)
+
+
 def decision_files(folder, levels):
     """{level in V: path} of the decision bench's waveform files, which must hold every one of levels."""
     found = {}
@@ -121,13 +126,9 @@ def decision_files(folder, levels):
             raise BenchError(f"{path}: not a decision waveform name")
         found[float(match[1])] = path
     for level in levels:
-        if not any(math.isclose(level, key, rel_tol=1e-9) for key in found):
+        if not chosen(level, found):
             raise BenchError(f"{folder}: no waveform at {level * 1e3:g} mV")
     return found
-
-
-def chosen(level, levels):
-    return any(math.isclose(level, other, rel_tol=1e-9) for other in levels)
 
 
 def decision_report(folder, vdd, delay_levels, energy_levels):
