@@ -287,8 +287,8 @@ set head_stack_x [expr {$tail_head + 0.22}]
 set tail_drain  [expr {$row_d_y + [stripe $length(tail)]}]
 set tail_source [expr {$row_d_y - [stripe $length(tail)]}]
 
-# Row A: input quad. Each column holds, from the top, q (p), one finger
-# of Minn (Minp), tail, one finger of Minp (Minn) and p (q).
+# Row A: input quad. Each column holds, from the top, p (q), one finger
+# of Minp (Minn), tail, one finger of Minn (Minp) and q (p).
 set gap_half  0.9
 set col_outer [expr {$gap_half + $width(input)}]
 set in_pitch  [expr {$length(input) + 0.29}]
@@ -319,9 +319,11 @@ set y_ld      [expr {$y_lg + [stripe $length(latch_n)]}]
 set row_l_top [expr {$y_ld + 0.145}]
 set gate_x    [expr {$latch_inner - $n_head}]
 
-# lp/ln crossings between the latch heads and the PMOS heads
+# lp/ln crossing between the latch heads and the PMOS heads
 set cross_low  $y_lg
 set cross_high [expr {$cross_low + 0.9}]
+set cross_step 0.25
+set riser_x    1.3
 
 # Row P: the PMOS heads below the row meet the crossing's upper track.
 # From the axis: latch, lp (ln) precharge, p (q) precharge, inverter.
@@ -456,70 +458,76 @@ rect m1 -$rail_x [expr {$vdd_y - 0.115}] $rail_x [expr {$vdd_y + 0.115}]
 #----------------------------------------------------------------------
 # Crossings
 #----------------------------------------------------------------------
-# Two nets swap sides between a lower and an upper track. The net that
-# runs from the lower track on the right to the upper track on the left
-# takes the bridge layer, and its partner draws the mirror image of that
-# path on the base layer, so the two differ only in layer. Each matched
-# pair crosses twice with the same outline, the bridge going to one net
-# at the first crossing and to the other at the second, so that each
-# net runs the same length on each layer. The caller draws the vias at
-# the ends.
+# Two nets swap sides between a lower and an upper track. The one running
+# from the lower track on the right to the upper track on the left takes
+# the bridge layer across the axis, and its partner draws the mirrored
+# outline on the base layer, so the two differ only in layer there.
 
-proc twist {base bridge low middle high step right_end left_end} {
-    foreach {layer sense} [list $bridge 1 $base -1] {
-        set width [expr {$layer eq "m1" ? 0.23 : ($layer eq "m2" ? 0.26 : 0.3)}]
-        set x_end  [expr {$sense * $right_end}]
-        set x_step [expr {$sense * $step}]
-        seg $layer $x_end $low $x_step $low $width
-        seg $layer $x_step $low $x_step $middle $width
-        seg $layer $x_step $middle [expr {-$x_step}] $middle $width
-        seg $layer [expr {-$x_step}] $middle [expr {-$x_step}] $high $width
-        seg $layer [expr {-$x_step}] $high [expr {$sense * $left_end}] $high $width
+proc crossing {base bridge via step low high right_end left_end {width 0.33}} {
+    set middle [expr {($low + $high) / 2.0}]
+    set base_width [expr {$base eq "m2" ? 0.26 : 0.23}]
+    set back [expr {-$step}]
+
+    seg $base $right_end $low $step $low $base_width
+    $via $step $low
+    zigzag $bridge $step $low $middle $high $width
+    $via $back $high
+    seg $base $back $high $left_end $high $base_width
+
+    # Partner outline. Under a metal 1 bridge the partner takes whole
+    # vias as its pads, so that only the zigzag differs in layer.
+    seg $base [expr {-$right_end}] $low $back $low $base_width
+    zigzag $base $back $low $middle $high $width
+    if {$bridge eq "m1"} {
+        $via $back $low
+        $via $step $high
+    } else {
+        patch $base $back $low 0.185 0.14
+        patch $base $step $high 0.185 0.14
     }
+    seg $base $step $high [expr {-$left_end}] $high $base_width
 }
 
-# p and q. The lower rows of the quad (p on the left, q on the right)
-# reach the upper rows of the opposite columns through the first
-# crossing, where q takes metal 3, and the upper rows reach the latch
-# sources of the opposite halves through the second, where p does. Both
-# crossings span the quad's lower half and the band above the quad.
-set pq_x    1.3
-set pq_step 0.6
-twist m2 m3 $y_bot [expr {($y_bot + $y_mid) / 2.0}] $y_mid $pq_step $pq_x -$pq_x
-twist m2 m3 $y_top [expr {($y_top + $y_ls) / 2.0}] $y_ls $pq_step $pq_x -$pq_x
-foreach side {-1 1} {
-    set x [expr {$side * $pq_x}]
-    foreach y [list $y_bot $y_top $y_ls] {
-        via1 $x $y h
-    }
-    seg m2 $x $y_mid $x $y_top 0.26
+# Up from (x, low) to the middle, across the axis and on up to the high track
+proc zigzag {layer x low middle high width} {
+    set edge [expr {$width / 2.0}]
+    set left [expr {min($x, -$x) - $edge}]
+    set right [expr {max($x, -$x) + $edge}]
+    rect $layer [expr {$x - $edge}] $low [expr {$x + $edge}] [expr {$middle + $edge}]
+    rect $layer $left [expr {$middle - $edge}] $right [expr {$middle + $edge}]
+    rect $layer [expr {-$x - $edge}] [expr {$middle - $edge}] [expr {-$x + $edge}] $high
 }
-foreach {x y} [list $pq_x $y_bot -$pq_x $y_mid $pq_x $y_top -$pq_x $y_ls] {
+
+proc via2_up {x y} {
     via2 $x $y h
 }
 
-# lp and ln. The first crossing runs from the gate heads of the NMOS
-# latch to the drain risers, lp taking metal 1; the second from the
-# risers to the gate heads of the PMOS latch, ln taking metal 1. The
-# second is the first turned over, so both nets run the same lengths.
-set cross_low  $y_lg
-set cross_high [expr {$y_lg + 0.9}]
-set cross_step 0.2
-set riser_x    1.3
-set turn_short 0.05
-set turn_long  0.4
-set latch_turn [expr {$cross_low + $turn_short + $turn_long}]
-set p_gate     [expr {$latch_turn + $turn_long + $turn_short}]
-twist m2 m1 $cross_low [expr {$cross_low + $turn_short}] $latch_turn $cross_step $gate_x -$riser_x
-twist m2 m1 $latch_turn [expr {$latch_turn + $turn_long}] $p_gate $cross_step $riser_x -$column(latch_p)
+proc via1_down {x y} {
+    via1 $x $y h
+}
+
+
+# p and q between the columns: from the lower row of the far column to
+# the upper row of the near one
+set pq_via  [expr {$gap_half + 0.2}]
+set pq_step 0.3
+# The lower track stands above the lower row, clear of the input
+# crossing's metal 3 below
+set pq_low [expr {$y_bot + 0.15}]
+foreach side {-1 1} {
+    via1 [expr {$side * $pq_via}] $y_bot h
+    via1 [expr {$side * $pq_via}] $y_top h
+    seg m2 [expr {$side * $pq_via}] $y_bot [expr {$side * $pq_via}] $pq_low 0.26
+}
+crossing m2 m3 via2_up $pq_step $pq_low $y_top $pq_via -$pq_via
+
+# lp and ln, from the far gate line to the drain riser of the near half
+crossing m2 m1 via1_down $cross_step $cross_low $cross_high $gate_x -$riser_x
 foreach side {-1 1} {
     mcon [expr {$side * $gate_x}] $cross_low v
-    mcon [expr {$side * $column(latch_p)}] $p_gate h
+    via1 [expr {$side * $gate_x}] $cross_low v
+    via1 [expr {$side * $riser_x}] $cross_high h
 }
-via1 -$gate_x $cross_low v
-via1 $column(latch_p) $p_gate h
-via1 $riser_x $latch_turn h
-via1 -$riser_x $latch_turn h
 
 #----------------------------------------------------------------------
 # Tail
@@ -557,6 +565,9 @@ foreach side {-1 1} {
     set top_row    [expr {$row_d_y + [stripe $dummy_len]}]
     rect li [expr {$x - $side * 0.1}] [expr {$bottom_row - 0.085}] [expr {$x + $side * 0.36}] [expr {$top_row + 0.085}]
     rect li [expr {$side * ($dummy_inner - 0.02)}] $ring_y0 [expr {$x + $side * 0.36}] $bottom_row
+
+    # p (q) from the quad's upper row up to the latch source row
+    rect m1 [expr {$side * $latch_inner}] $y_top [expr {$side * ($latch_inner + 0.23)}] $y_ls
 
     # Gate line from the NMOS latch head to the PMOS latch head
     rect li [expr {$side * ($gate_x - 0.11)}] [expr {$y_lg - 0.085}] [expr {$side * ($column(latch_p) + 0.085)}] [expr {$cross_high + 0.085}]
@@ -631,7 +642,7 @@ seg m4 -$head_stack_x $row_d_y $head_stack_x $row_d_y 0.3
 # joined by a metal 2 run over the dummies. The runs cross once.
 set far_x $gate_far
 
-# inn: upper head on the left, lower head on the right
+# inp: upper head on the left, lower head on the right
 mcon -$in_head $y_upf v
 seg m1 -$in_head $y_upf -$far_x $y_upf 0.23
 seg m1 -$far_x $y_upf -$far_x $y_in_a 0.23
@@ -641,7 +652,7 @@ via1 $in_head $y_in_a h
 seg m1 $in_head $y_in_a $in_head $y_lowf 0.23
 mcon $in_head $y_lowf v
 
-# inp: lower head on the left, upper head on the right
+# inn: lower head on the left, upper head on the right
 mcon -$in_head $y_lowf v
 seg m1 -$in_head $y_lowf -$in_head $y_in_b 0.23
 via1 -$in_head $y_in_b h
@@ -656,15 +667,15 @@ mcon $in_head $y_upf v
 #----------------------------------------------------------------------
 
 pin clk  m4 -$clock_x [expr {($row_d_y + $pre_head) / 2.0}] 1 input
-pin inp  m2 [expr {$far_x - 0.2}] $y_in_b 2 input
-pin inn  m2 [expr {-$far_x + 0.2}] $y_in_a 3 input
+pin inp  m2 [expr {-$far_x + 0.2}] $y_in_a 2 input
+pin inn  m2 [expr {$far_x - 0.2}] $y_in_b 3 input
 pin outp m2 [expr {-$axis + 0.1}] $out_y 4 output
 pin outn m2 [expr {$axis - 0.1}] $out_y 5 output
 pin vdd  m1 0 $vdd_y 6 inout
 pin vss  m1 0 [expr {$ring_y0 - 0.1}] 7 inout
 
-net_label p    m2 -$pq_x $y_ls
-net_label q    m2 $pq_x $y_ls
+net_label p    m1 [expr {-$latch_inner - 0.115}] [expr {($y_top + $y_ls) / 2.0}]
+net_label q    m1 [expr {$latch_inner + 0.115}] [expr {($y_top + $y_ls) / 2.0}]
 net_label lp   m1 -$riser_x [expr {($y_ld + $cross_high) / 2.0}]
 net_label ln   m1 $riser_x [expr {($y_ld + $cross_high) / 2.0}]
 net_label tail m1 0 [expr {($tail_drain + $tail_bar) / 2.0}]
