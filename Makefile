@@ -18,7 +18,7 @@ LIMITS    = signoff/strongarm.limits.toml
 # to Haswell's, and so does this line where the environment does not.
 export OPENBLAS_CORETYPE ?= Haswell
 
-.PHONY: FORCE all views schematic schematic-png netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front check-layout symmetry-sensitivity symmetry-predict test signoff check clean
+.PHONY: FORCE all views schematic schematic-png netlist benches gds lef install-views tables tables-accuracy mismatch wiring devices referral referral-two-step size size-two-step size-area split feasibility front check-layout symmetry-sensitivity symmetry-predict offset-trace test signoff check clean
 
 all: views benches sized
 
@@ -167,6 +167,14 @@ symmetry-sensitivity: build/extracted/$(CELL).spice benches
 # the offset row of the last sign-off run
 symmetry-predict: build/extracted/$(CELL).spice
 	$(PYTHON) -m zinlatch.layoutcheck predict
+
+# offset samples, trip point and pair factors at ff_hot of the extraction
+# with its resistors shorted, its coupling grounded or both, against the
+# schematic with the wiring table; the seed check reads the run folders
+# of 'signoff sim signoff/strongarm.toml offset --corner tt'
+offset-trace: EXTRACTED = build/extracted/$(CELL).spice
+offset-trace: build/extracted/$(CELL).spice benches
+	$(PYTHON) -m zinlatch.offset_trace $(EXTRACTED) $(if $(JOBS),--jobs $(JOBS)) --out build/offset_trace
 
 #----------------------------------------------------------------------
 # Sizer

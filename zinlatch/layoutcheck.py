@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import wiring
+from .offset_trace import TraceError, read_extracted, regrounded, shorted
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "strongarm_sa"
@@ -378,31 +379,6 @@ def probed(subckt, node, farad_af):
     return subckt.replace("\n.ends", f"\n{line}\n.ends", 1)
 
 
-def regrounded(subckt, first, second=None):
-    """The subcircuit with each coupling capacitor between the two groups of nets split to vss."""
-    out = []
-    for line in subckt.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "cC" and len(fields) >= 4:
-            ends = (wiring.net_of(fields[1]), wiring.net_of(fields[2]))
-            others = second if second is not None else set(wiring.NETS)
-            if ends[0] != ends[1] and ((ends[0] in first and ends[1] in others) or (ends[1] in first and ends[0] in others)):
-                line = f"{fields[0]}a {fields[1]} vss {fields[3]}\n{fields[0]}b {fields[2]} vss {fields[3]}"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def shorted(subckt):
-    out = []
-    for line in subckt.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "rR" and len(fields) >= 4:
-            fields[3] = "1m"
-            line = " ".join(fields)
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def sensitivity_cases(subckt):
     """(case, node, added aF, subcircuit) of every run of the sensitivity data file."""
     signals = set(wiring.NETS)
@@ -425,9 +401,10 @@ def run_sensitivity(extracted, out, jobs=None):
     from . import runs, spec, spice
 
     extracted = Path(extracted)
-    found = runs.SUBCKT.search(read_text(extracted))
-    if not found:
-        raise CheckError(f"{extracted}: no subcircuit {CELL}")
+    try:
+        subckt = read_extracted(extracted)
+    except TraceError as error:
+        raise CheckError(str(error)) from None
     _, corners = spec.read_limits(ROOT / "signoff" / "strongarm.limits.toml")
     corner = {entry["name"]: entry for entry in corners}["tt"]
     body = runs.bench_body("offset", corner["vdd"])
@@ -447,7 +424,7 @@ def run_sensitivity(extracted, out, jobs=None):
         return name, node, added, float(figures["offset_mv"])
 
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-        rows = list(pool.map(one, sensitivity_cases(found[0])))
+        rows = list(pool.map(one, sensitivity_cases(subckt)))
 
     out = Path(out)
     lines = [

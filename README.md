@@ -31,6 +31,7 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make split SIZES=FILE [GRID=FILE]` | Splits the decision bench's energy at ff_hot and 5 mV by where the charge goes, from one run with probes on the device groups |
 | `make symmetry-sensitivity` | Simulates the trip point of the extracted cell at tt with 100 aF added to each of `p`, `q`, `lp` and `ln`, into `data/symmetry_sensitivity_strongarm_sa.csv`, which the symmetry rule reads |
 | `make symmetry-predict` | Compares the systematic offset that the capacitance differences predict with the offset row's mean at tt from the last `signoff run` |
+| `make offset-trace [EXTRACTED=FILE] [JOBS=N]` | Runs the offset bench at ff_hot on signoff's 40 seeds and nominal devices, with the pair factors, on the extraction as it is, in the schematic's device order, with its resistors shorted (1 mOhm), with its coupling capacitors split to vss and with both, and on the schematic with the wiring table, into `build/offset_trace/`. It first checks three seeds and the nominal run at tt against the run folders of `signoff sim signoff/strongarm.toml offset --corner tt` |
 | `python3 -m zinlatch.offset_study compare\|conditioning` | Compares the trip points and transients of two offset bench forms on the run folders of two `signoff sim` runs, or reruns such folders with one and with two conditioning periods at 0.01 mV |
 
 The testbenches hold no operating condition of their own. `make benches` writes the load, common mode, enable timing and decision levels of the spec file into `build/benches/conditions.spice`, which every bench includes, checks that each bench drives its enable through the spec file's driver, and refuses a spec file whose timing the benches cannot honour (`doc/benches.rst`).
