@@ -1,7 +1,7 @@
 Design review findings of strongarm_sa
 ======================================
 
-Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, a review of the revised plan gave the findings T1 to T5. The circuit changes of attempts 2 and 3 added the failing cases U1 to U6. Section 5 gives the drawn point's figures for R5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Two reviews of the plan of the StrongARM amplifier preceded the design work. The first gave the findings R1 to R10, and the plan was changed for each. The second, made by reading the plan and the specification, gave the cases S1 to S5. After the first cut landed, a review of the revised plan gave the findings T1 to T5. The circuit changes of attempts 2 and 3 added the failing cases U1 to U6. A review of the plan for the offset row after extraction gave the findings V1 to V5, of which V2, V3 and V5 bear on the drawing (section 6). Section 5 gives the drawn point's figures for R5. This page holds the project's own record of each finding, with the test or run that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 1 First review
 --------------
@@ -229,3 +229,33 @@ The trip point of the extracted block with nominal devices, and the mean of the 
      - +6.43
 
 The positive trip point follows the larger ``p``: ``p`` falls more slowly than ``q``, so ``inp`` must lead by a few millivolts. The imbalance comes from the one crossing of ``p`` and ``q`` between the quad's columns, where ``p`` takes metal 3 and ``q`` metal 2 along mirrored outlines. Drawing that crossing mirrored once, with ``q`` on metal 3, turned the difference to -82.0 aF, with every part's sign turned (feasibility page, section 11.3). The first cut evened out the same kind of imbalance with two plates tuned by hand, which the drawn point does not repeat.
+
+6 Review of the offset plan
+---------------------------
+
+The findings of that review which bear on the drawing are listed in the following table. V1 and V4 belong to the Verilog model and the predictions, which are not built yet (``zinlatch:views:verilog`` and ``zinlatch:predict``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - V2
+     - high
+     - The fault patches apply at fixed lines of the layout script. A redraw moves them, so that a hunk is rejected, Tcl stops, or the fault lands on another net and catches nothing.
+     - Every redraw remakes the patches in the same commit. A test applies each patch to the project with ``patch -p1 --dry-run -F0`` and builds a patched copy of each, to check that it is the fault it names.
+     - ``tests/test_faults.py``: the half-width copy is LVS clean with Minp at half width and one finger in the netlist and in the extraction and Minn whole, the output_short extraction joins ``outp`` and ``lp`` and its LVS fails, the cut_guard_ring copy fails the layout check with a guard ring open. Attempt 1 moved the lines, and the block's drawing, on which the patches were made, is the one kept.
+   * - V3
+     - high
+     - Delay holds 493 ps against 500 ps at ss_hot, so wiring added by a redraw or by the hand-over's edge pins loses the row.
+     - The redraw is measured on the extracted block before it is kept. The sizer's delay allowance from the measured gap, the edge pins and the loop of sizing and drawing are not made yet.
+     - Feasibility page, section 12.1: attempt 1 (commit de39d6c) reached 510.6 ps at ss_hot and was not kept. The sizer part is open under ``strongarm:spec:offset``.
+   * - V5
+     - medium
+     - A new binding row without an allowed pending row turns CI red while it misses.
+     - The locked pending list allows ``strongarm:spec:offset_systematic``, which the project's list carries with the figures while the row misses.
+     - ``signoff run signoff/strongarm.toml``: the row ``offset_systematic`` (trip point with nominal devices within 1 mV at the five corners) reads +3.9 to +6.0 mV on the block and +2.7 to +5.5 mV on attempt 1, and is listed under ``strongarm:spec:offset_systematic``.

@@ -719,7 +719,131 @@ The causes were traced on the extraction of the first drawing at ss_hot, where t
 
 ``signoff sim signoff/strongarm.toml offset --samples 40 --seed 101`` draws 40 other samples of the extracted block. It gives mean +7.0 mV, sigma 10.48 mV and abs(mean) + 3 sigma 38.5 mV at tt, +6.1, 10.57 and 37.8 mV at ss_cold, and +8.2, 11.09 and 41.5 mV at ff_hot, beside 35.2, 34.5 and 38.0 mV on signoff's seeds.
 
-12 Runs
+12 The offset row after extraction
+---------------------------------
+
+12.1 Attempts
+~~~~~~~~~~~~~
+
+The offset row is missed on the extracted block by its mean and by a sigma above the schematic's, and the attempts on it are made on the drawing. Attempt 1 redraws both matched net pairs so that each crosses twice, the bridge layer going to one net at the first crossing and to the other at the second. The quad's rows are swapped so that its lower rows reach the upper rows of the opposite columns through a crossing between the columns, where ``q`` takes metal 3, and the upper rows reach the latch sources of the opposite halves through a second crossing in the band above the quad, where ``p`` takes metal 3. ``lp`` and ``ln`` cross once between the NMOS latch's gate heads and the drain risers, ``lp`` taking metal 1, and once between the risers and the PMOS latch's gate heads, ``ln`` taking metal 1. The outline, the sizes and every other route are those of the block. The figures of ``signoff run signoff/strongarm.toml`` on each drawing are listed in the following table. Offset is given as mean, sigma and abs(mean) + 3 sigma on signoff's seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Block, one crossing a pair (commit 7e24bd3)
+     - Attempt 1, two crossings a pair (commit de39d6c)
+   * - Offset at tt (mV)
+     - +5.3, 9.99, 35.2
+     - +4.2, 10.53, 35.7
+   * - Offset at ss_cold (mV)
+     - +4.3, 10.07, 34.5
+     - +5.8, 10.70, 37.9
+   * - Offset at ff_hot (mV)
+     - +6.4, 10.52, 38.0
+     - +3.1, 10.91, 35.8
+   * - Trip point, nominal devices, tt / ss_cold / ss_hot / ff_cold / ff_hot (mV)
+     - +4.98 / +3.98 / +3.93 / +6.03 / +6.03
+     - +3.88 / +5.53 / +4.48 / +2.83 / +2.68
+   * - Delay at ss_hot (ps)
+     - 493
+     - 510.6
+   * - Energy at ff_hot (fJ)
+     - 420.8
+     - 414.6
+   * - Area (um2)
+     - 96.75
+     - 96.75
+
+Attempt 1 loses the delay row, which the block holds, and narrows the trip point at only three corners of five, so the block keeps its drawing and attempt 1 stays in the history at its commit. The wiring that the two crossings add was measured with Magic's extraction of each variant of the drawing (capacitance only, a script under ``/tmp`` that was not kept). The coupling between ``p`` and ``q`` rises from 324 aF to 1212 aF and each of ``p`` and ``q`` from 3.32 fF to 4.43 fF in all. Three parts add it. The swapped rows put the quad's upper row of one net 0.28 um from the latch source row of the other along both latch halves. Each crossing's end tracks lie 0.3 um from a row of the other net. The tracks that overlap across the axis add fringe: an earlier form of the drawing with 0.65 um steps gave 1216 aF, and 784 aF with its lower crossing left out (an open drawing, for the figure only). Moving the bridge to metal 4 left the coupling at 1235 aF. The trip point stays at +2.7 to +5.5 mV because the two crossings of a pair sit in different surroundings. The lower ``p``/``q`` crossing lies above the enable's trunk across the tail, where the net on metal 3 couples more to the enable (``q``, 206 aF against 115 aF on ``p``), and the upper one lies beside the first ``lp``/``ln`` crossing, whose metal 2 net faces the metal 2 net of the ``p``/``q`` crossing (``q`` to ``ln`` 941 aF against ``p`` to ``lp`` 814 aF). A mirrored copy of the GDS extracted by the same script gave exactly the same figures with the nets named after their labels, so the extraction itself is mirror-exact and the difference lies in the drawing.
+
+12.2 The extracted sigma traced
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset-trace`` writes variants of the extracted block's netlist and runs 40 samples on signoff's seeds at ff_hot on each, with the referral factor of each matched pair (``zinlatch/offset_trace.py``). Every resistor is set to 1 mOhm in the shorted variants, and every capacitor between two signal nets is split into one from each end to vss in the grounded ones. The kit draws one mismatch value a device in netlist order, so the extraction, whose devices are renumbered and which holds two dummies, takes other draws than the schematic for the same seed. The variant in the schematic's device order, with the dummies left out, takes the schematic's draws (the device-only copy matched the schematic within 0.5 mV a seed over eight seeds). The trace of the block's drawing (``make offset-trace JOBS=4``, 310 runs, 10.5 min on four cores) is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Mean (mV)
+     - Sigma (mV)
+     - abs(mean) + 3 sigma (mV)
+     - Nominal (mV)
+     - NMOS latch factor
+   * - schematic with the wiring table
+     - +0.94
+     - 9.92
+     - 30.71
+     - +1.52
+     - 0.625
+   * - extracted
+     - +6.51
+     - 10.53
+     - 38.08
+     - +6.12
+     - 0.857
+   * - extracted, in the schematic's device order
+     - +5.56
+     - 12.33
+     - 42.55
+     - +6.12
+     - 0.857
+   * - resistors shorted
+     - +4.39
+     - 10.15
+     - 34.84
+     - +4.03
+     - 0.810
+   * - coupling to vss
+     - +1.80
+     - 8.95
+     - 28.66
+     - +1.52
+     - 0.637
+   * - both
+     - +1.69
+     - 8.78
+     - 28.01
+     - +1.48
+     - 0.610
+
+The extracted and the schematic samples are uncorrelated (r = -0.18), so the 0.6 mV between their sigmas on signoff's seeds is within the error of two independent 40-sample figures (1.64 mV). On the schematic's own draws the extraction adds 2.4 mV of sigma (12.33 against 9.92 mV, r = 0.99). The part that adds it is the NMOS latch pair, whose referral factor rises from 0.625 to 0.857 and comes back to 0.637 with the coupling to vss, while the input pair's factor stays at 1.00 and the PMOS latch's at 0.03 or less. Coupling groups split one at a time on the block's extraction at ff_hot (the module's functions, from a script under ``/tmp`` that was not kept) give the NMOS latch factor and the nominal trip point listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling moved to vss
+     - NMOS latch factor
+     - Nominal (mV)
+   * - none
+     - 0.858
+     - +6.13
+   * - ``p``/``q`` to ``lp``/``ln``
+     - 0.703
+     - +3.93
+   * - ``lp`` to ``ln``
+     - 0.805
+     - +6.03
+   * - ``p``/``q`` to ``tail``
+     - 0.795
+     - +5.18
+   * - ``p`` to ``q``
+     - 0.830
+     - +5.93
+   * - ``lp``/``ln`` to ``clk``
+     - 0.913
+     - +6.53
+   * - ``p``/``q`` to ``clk``
+     - 0.873
+     - +5.78
+   * - every signal pair
+     - 0.638
+     - +1.53
+
+The coupling between the integration nodes and the latch nodes takes most of the rise, and most of it is the NMOS latch's own source and drain rows, which lie 0.44 um apart along the 3.5 um device on its side with metal 1 on both (750 aF a side). The mend that follows is a latch drawn with less source-to-drain wiring. It is not drawn yet, so attempts 2 and 3 of the offset row on the extracted block are not made, and the row stays listed under ``strongarm:spec:offset``.
+
+13 Runs
 -------
 
 The runs of this page and their cost on this machine (eight cores) are listed in the following table.
@@ -807,3 +931,11 @@ The runs of this page and their cost on this machine (eight cores) are listed in
      - 1 min 21 s
      - 9 min 49 s
      - 120 samples and five nominal runs
+   * - ``signoff run signoff/strongarm.toml``, attempt 1
+     - not measured
+     - not measured
+     - the spec group took 109 s as signoff printed it; the faults were stopped unfinished, eight cores
+   * - ``make offset-trace JOBS=4``
+     - 10 min 30 s
+     - not measured
+     - 310 runs, four jobs

@@ -22,7 +22,7 @@ Nets are traced by KLayout from the cell's labels through diffusion, poly, li1 a
      - The output's metal 2 is one wire, and ``vss`` metal 2 lies beside each of its long sides, measured side by side over the wire's length.
      - within 0.30 um, over at least 90 % of each side
    * - symmetry p/q, symmetry lp/ln
-     - The difference of the capacitance summed on each net (every capacitor that touches a piece of the net, as ``zinlatch.wiring`` sums it) is at most the difference that the simulated sensitivity turns into 3 mV of trip point.
+     - The difference of the capacitance summed on each net (every capacitor that touches a piece of the net, as ``zinlatch.wiring`` sums it) is at most the difference that the simulated sensitivity turns into 3 mV of trip point, counted as capacitance to a fixed node. The rule bounds nothing else. Coupling between nets that swing and wire resistance are outside its sum, and on the drawn cell they carry about 3.6 mV of the 5 mV trip point at tt (section 4). The ``offset_systematic`` row of ``signoff/strongarm.toml`` judges the trip point itself, within 1 mV at every corner.
      - 160.3 aF on p/q, 149.3 aF on lp/ln (section 2)
 
 An open ring is reported with the place of its gap. The script closes the loop by growing and shrinking it by 0.15 um, then by larger steps up to 4 um, and names the filled piece that alone closes it. A missing or unreadable GDS, extraction or sensitivity file, or a net without a label, fails the rule with a message that names the file or net.
@@ -66,15 +66,15 @@ The pair's sensitivity is half the difference of its two probes, 18.72 mV/fF for
 3 The drawn cell
 ----------------
 
-``make check-layout`` at commit 18228e4, on the GDS of the layout at commit 14f2430, printed the lines below.
+``make check-layout`` on the GDS of the layout at commit 14f2430, run again with the rule's reworded line on the commit that follows 9da2caf, printed the lines below. The figures are those of the run at commit 18228e4.
 
 ::
 
     pass  guard ring     closed vss loop on tap, li1, met1 around all 18 diffusion shapes
     pass  shield outp    outp on metal 2, 1.70 um long: vss shield within 0.30 um over 100.0 % above, 100.0 % below (at least 90 %)
     pass  shield outn    outn on metal 2, 1.70 um long: vss shield within 0.30 um over 100.0 % above, 100.0 % below (at least 90 %)
-    pass  symmetry p/q   C(p) 3.319 fF, C(q) 3.238 fF, difference +81.5 aF against 160.3 aF (3 mV at 18.72 mV/fF), +1.53 mV
-    pass  symmetry lp/ln C(lp) 3.496 fF, C(ln) 3.517 fF, difference -20.5 aF against 149.3 aF (3 mV at 20.09 mV/fF), -0.41 mV
+    pass  symmetry p/q   C(p) 3.319 fF, C(q) 3.238 fF, difference +81.5 aF against 160.3 aF (3 mV from capacitance alone at 18.72 mV/fF), +1.53 mV
+    pass  symmetry lp/ln C(lp) 3.496 fF, C(ln) 3.517 fF, difference -20.5 aF against 149.3 aF (3 mV from capacitance alone at 20.09 mV/fF), -0.41 mV
 
 The outputs run on metal 1 from the inverters' drains and only their last 1.70 um to the cell's edge is on metal 2, so the shield rule judges that part.
 

@@ -176,7 +176,7 @@ def symmetric(tmp_path, capacitance):
 def test_pq_difference_just_past_the_limit_fails(tmp_path, first, second):
     found = symmetric(tmp_path, {first: 1.0 + (LIMIT_PQ_AF + 1) * 1e-3, second: 1.0})
     assert not found["p/q"][0]
-    assert "against 150.0 aF (3 mV at 20.00 mV/fF)" in found["p/q"][1]
+    assert "against 150.0 aF (3 mV from capacitance alone at 20.00 mV/fF)" in found["p/q"][1]
     assert found["lp/ln"][0]
 
 

@@ -327,7 +327,7 @@ def symmetry(extracted, sensitivity_path, limit_mv=SYMMETRY_MV):
         results.append((f"{first}/{second}", passed,
                         f"C({first}) {capacitance[first][0] * 1e15:.3f} fF, C({second}) "
                         f"{capacitance[second][0] * 1e15:.3f} fF, difference {difference_af:+.1f} aF "
-                        f"against {limit_af:.1f} aF ({limit_mv:g} mV at {abs(slope):.2f} mV/fF), "
+                        f"against {limit_af:.1f} aF ({limit_mv:g} mV from capacitance alone at {abs(slope):.2f} mV/fF), "
                         f"{slope * difference_af * 1e-3:+.2f} mV"))
     return results
 
