@@ -66,7 +66,7 @@ The pair's sensitivity is half the difference of its two probes, 18.72 mV/fF for
 3 The drawn cell
 ----------------
 
-``make check-layout`` on the GDS of the layout at commit 14f2430, run again with the rule's reworded line on the commit that follows 9da2caf, printed the lines below. The figures are those of the run at commit 18228e4.
+``make check-layout`` on the GDS of the layout at commit 14f2430, run again with the rule's reworded line at commit 733a545, printed the lines below. The figures are those of the run at commit 18228e4.
 
 ::
 
