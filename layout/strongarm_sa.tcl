@@ -395,7 +395,10 @@ device Mtail nfet_01v8 [list w $width(tail) l $length(tail) nf 1] 90 0 $row_d_y
 
 set column_params [list w $width(input) l $length(input) nf 2 topc 1 botc 0]
 set dummy_params  [list w $dummy_w l $dummy_len nf 1 topc 1 botc 0 viasrc 0 viadrn 0]
-set latch_params  [list w $width(latch_n) l $length(latch_n) nf 1 topc 1 botc 0]
+# The NMOS latch's source and drain rows carry li alone, contacted where
+# the routes meet them. Metal 1 along both rows coupled p (q) to lp (ln)
+# by 0.75 fF, which raised the latch pair's share of the offset.
+set latch_params  [list w $width(latch_n) l $length(latch_n) nf 1 topc 1 botc 0 viasrc 0 viadrn 0]
 
 foreach {side tag outward inward upright} {-1 l 90h 90 0 1 r 90 90h h} {
     set sx $side
@@ -568,6 +571,8 @@ foreach side {-1 1} {
 
     # p (q) from the quad's upper row up to the latch source row
     rect m1 [expr {$side * $latch_inner}] $y_top [expr {$side * ($latch_inner + 0.23)}] $y_ls
+    mcon [expr {$side * $riser_x}] $y_ls h
+    mcon [expr {$side * $riser_x}] $y_ld h
 
     # Gate line from the NMOS latch head to the PMOS latch head
     rect li [expr {$side * ($gate_x - 0.11)}] [expr {$y_lg - 0.085}] [expr {$side * ($column(latch_p) + 0.085)}] [expr {$cross_high + 0.085}]
@@ -589,6 +594,7 @@ foreach side {-1 1} {
     # p (q) to its precharge switch
     if {$pq_switches} {
         set x [expr {$side * ($column(precharge_pq) + [stripe $length(precharge_pq)])}]
+        mcon $x $y_ls v
         via1 $x $y_ls v
         seg m2 $x $y_ls $x [expr {$row_p_bot + 0.2}] 0.26
         via1 $x [expr {$row_p_bot + 0.2}] v
