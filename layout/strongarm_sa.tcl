@@ -522,7 +522,10 @@ foreach side {-1 1} {
     via1 [expr {$side * $pq_via}] $y_top h
     seg m2 [expr {$side * $pq_via}] $y_bot [expr {$side * $pq_via}] $pq_low 0.26
 }
-crossing m2 m3 via2_up $pq_step $pq_low $y_top $pq_via -$pq_via
+# q takes the bridge. With p on it, the bridge's share of the trip point
+# and that of the rest of the cell added up to +4 to +6 mV; with q on it
+# they nearly cancel (feasibility page, section 12).
+crossing m2 m3 via2_up -$pq_step $pq_low $y_top -$pq_via $pq_via
 
 # lp and ln, from the far gate line to the drain riser of the near half
 crossing m2 m1 via1_down $cross_step $cross_low $cross_high $gate_x -$riser_x
