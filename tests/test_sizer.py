@@ -10,7 +10,7 @@ import re
 import pytest
 
 import decks
-from zinlatch import referral, runs, sizer, sizes, split
+from zinlatch import outline, referral, runs, sizer, sizes, split
 
 CONFIG = decks.ROOT / "specs" / "strongarm_sizer.toml"
 SIZED = decks.ROOT / "sizes" / "strongarm_sa.sized.toml"
@@ -253,12 +253,67 @@ def test_predicted_energy_against_the_simulation_at_the_final_point():
 # Hand figures
 #----------------------------------------------------------------------
 
-def test_area_estimate_against_a_hand_footprint(inputs):
+def test_area_estimate_against_a_hand_footprint(two_step):
     # one tail finger and a pair of two-finger input devices
     table = {"tail": {"w": 1.0, "l": 0.15, "nf": 1}, "input": {"w": 2.0, "l": 0.3, "nf": 2}}
     hand = (1.0 + 0.58) * (0.15 + 0.64) + 2 * 2 * (1.0 + 0.58) * (0.3 + 0.64)
-    assert sizer.area(inputs, table) == pytest.approx(hand)
-    assert inputs.area_factor == pytest.approx(92.16 / sizer.area(inputs, dict(sizes.load(decks.ROOT / "sizes" / "strongarm_sa.first_cut.toml"))))
+    assert sizer.area(two_step, table) == pytest.approx(hand)
+
+
+def test_area_is_the_drawn_outline(inputs):
+    table = dict(sizes.load(SIZED))
+    drawn = outline.area(table)
+    assert inputs.area_factor == 1.0
+    assert sizer.area(inputs, table) <= drawn
+    assert drawn - sizer.area(inputs, table) < 100 - inputs.config["goals"]["area_um2"]
+
+
+@pytest.mark.parametrize("tail, short", [(1.0, False), (2.4, True)])
+def test_a_tail_too_wide_for_the_dummies_costs_area(inputs, tail, short):
+    table = dict(sizes.load(SIZED))
+    table["input"] = dict(table["input"], w=2.0)
+    table["tail"] = dict(table["tail"], w=tail)
+    width, height, dummy_w = outline.outline(table, snapped=False)
+    assert (dummy_w < 0.42) == short
+    assert (sizer.area(inputs, table) > width * height + 1) == short
+
+
+@pytest.mark.parametrize("gaps, goal", [({"ss_cold": 42.0, "ss_hot": 30.0}, 448.0),
+                                        ({"ss_cold": 30.0, "ss_hot": 42.0}, 448.0)])
+def test_delay_goal_takes_the_larger_gap(gaps, goal):
+    extraction = {"delay_row_ps": 500, "delay_margin_ps": 10, "delay_gap_ps": gaps}
+    goals = {"delay_corners": ["ss_cold", "ss_hot"]}
+    assert sizer.extraction_delay_goal(extraction, goals, "sizer.toml") == pytest.approx(goal)
+
+
+def test_delay_goal_without_a_corners_gap_is_refused():
+    extraction = {"delay_row_ps": 500, "delay_margin_ps": 10, "delay_gap_ps": {"ss_cold": 42.0}}
+    with pytest.raises(sizer.SizerError, match="no gap at ss_hot"):
+        sizer.extraction_delay_goal(extraction, {"delay_corners": ["ss_cold", "ss_hot"]}, "sizer.toml")
+
+
+@pytest.mark.parametrize("ratio", [0.49, 2.01, "one"])
+def test_sigma_ratio_out_of_range_is_refused(ratio):
+    extraction = {"sigma_ratio": {"tt": 1.0, "ss_cold": 1.0, "ff_hot": ratio}}
+    with pytest.raises(sizer.SizerError, match="sigma_ratio at ff_hot"):
+        sizer.sigma_ratios(extraction, {"offset_corners": ["tt", "ss_cold", "ff_hot"]}, "sizer.toml")
+
+
+def test_sigma_prediction_carries_the_ratio(inputs):
+    plain = copy.deepcopy(inputs)
+    plain.config["extraction"]["sigma_ratio"] = {corner: 1.0 for corner in inputs.config["goals"]["offset_corners"]}
+    table = dict(sizes.load(SIZED))
+    corrections = sizer.build_corrections(inputs, True)
+    with_ratio = sizer.evaluate_table(inputs, corrections, table, True)
+    without = sizer.evaluate_table(plain, corrections, table, True)
+    for corner, ratio in inputs.config["extraction"]["sigma_ratio"].items():
+        assert with_ratio["corner"][corner]["sigma_mv"] == pytest.approx(ratio * without["corner"][corner]["sigma_mv"])
+
+
+def test_delay_goal_set_twice_is_refused(tmp_path):
+    path = config_with(tmp_path, "[goals]\n", "[goals]\ndelay_ps = 450\n")
+    with pytest.raises(sizer.SizerError, match="may not set delay_ps"):
+        sizer.load_inputs(path, decks.ROOT)
 
 
 def test_load_energy_is_c_v_squared(inputs):

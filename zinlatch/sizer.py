@@ -17,7 +17,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import minimize
 
 from . import devices as device_data
-from . import mismatch, referral, runs, spice
+from . import mismatch, outline, referral, runs, spice
 from . import sizes as sizing
 from . import spec as specification
 from . import wiring as wiring_table
@@ -67,9 +67,15 @@ def load_inputs(config_path, root="."):
     for key in ("spec", "grid", "devices", "mismatch", "referral", "wiring", "goals", "bounds", "fixed", "area"):
         need(config, key, config_path)
     goals = config["goals"]
-    for key in ("delay_ps", "delay_corners", "history_mv", "history_corners", "sigma_mv", "offset_corners",
-                "energy_corner", "area_um2", "factor_match"):
+    extraction = config.get("extraction")
+    for key in ("delay_corners", "history_mv", "history_corners", "sigma_mv", "offset_corners",
+                "energy_corner", "area_um2", "factor_match", *(() if extraction else ("delay_ps",))):
         need(goals, key, config_path)
+    if extraction is not None and "delay_ps" in goals:
+        raise SizerError(f"{config_path}: the delay goal comes from [extraction]; [goals] may not set delay_ps")
+    if extraction is not None:
+        goals["delay_ps"] = extraction_delay_goal(extraction, goals, config_path)
+        sigma_ratios(extraction, goals, config_path)
     fingers_input = need(config["fixed"], "input_fingers", config_path, int)
     if fingers_input < 2 or fingers_input % 2:
         raise SizerError(f"{config_path}: input_fingers is {fingers_input}; the common-centroid input pair "
@@ -96,6 +102,34 @@ def load_inputs(config_path, root="."):
             raise SizerError(f"{config_path}: corner {name!r} is not a corner of the spec")
     inputs = Inputs(config, spec, corners, figures, fits, wiring, grid, base, factors, str(config_path))
     return inputs
+
+
+def extraction_delay_goal(extraction, goals, config_path):
+    """The delay row less the gap measured between the schematic with the wiring table and the
+    extracted block at the delay corners, and less a margin for later changes."""
+    row = need(extraction, "delay_row_ps", config_path)
+    margin = need(extraction, "delay_margin_ps", config_path)
+    gaps = need(extraction, "delay_gap_ps", config_path, dict)
+    missing = [corner for corner in goals["delay_corners"] if corner not in gaps]
+    if missing:
+        raise SizerError(f"{config_path}: [extraction] delay_gap_ps has no gap at {missing[0]}")
+    if any(not isinstance(value, (int, float)) or value < 0 for value in (row, margin, *gaps.values())):
+        raise SizerError(f"{config_path}: [extraction] delay figures must be numbers of at least 0")
+    return row - margin - max(gaps[corner] for corner in goals["delay_corners"])
+
+
+def sigma_ratios(extraction, goals, config_path):
+    ratios = need(extraction, "sigma_ratio", config_path, dict)
+    for corner in goals["offset_corners"]:
+        value = ratios.get(corner)
+        if not isinstance(value, (int, float)) or not 0.5 <= value <= 2.0:
+            raise SizerError(f"{config_path}: [extraction] sigma_ratio at {corner} must be a number from 0.5 to 2")
+    return ratios
+
+
+def sigma_ratio(inputs, corner):
+    """Extracted sigma over the schematic's at a corner, 1 where none is measured."""
+    return inputs.config.get("extraction", {}).get("sigma_ratio", {}).get(corner, 1.0)
 
 
 #----------------------------------------------------------------------
@@ -275,8 +309,14 @@ SINGLE_ROLES = ("tail", *sizing.TWO_STEP_ROLES)
 
 
 def area(inputs, table):
-    """Sum of finger footprints; every role but the tails and the delay stage is a pair."""
+    """The outline that the layout generator draws, unsnapped, or else the sum of finger
+    footprints, where every role but the tails and the delay stage is a pair."""
     settings = inputs.config["area"]
+    if settings.get("model") == "outline":
+        try:
+            return outline.search_area(table)
+        except outline.OutlineError as error:
+            raise SizerError(str(error)) from None
     footprint = 0.0
     for role, entry in table.items():
         finger = (entry["w"] / entry["nf"] + settings["diffusion_um"]) * (entry["l"] + settings["gate_pitch_um"])
@@ -448,7 +488,7 @@ def evaluate_table(inputs, corrections, table, pq):
             "start_v": start,
             "factors": factors,
             "sigma_parts": parts,
-            "sigma_mv": math.sqrt(sum(part[2] ** 2 for part in parts.values())),
+            "sigma_mv": sigma_ratio(inputs, corner) * math.sqrt(sum(part[2] ** 2 for part in parts.values())),
             "delay_ps": estimate["delay"] * 1e12 * corrected(correction, "delay", tail, latch, width)
             * correction.get("delay_local", 1.0),
             "energy_fj": estimate["energy"] * 1e15 * corrected(correction, "energy", tail, latch, width),
@@ -526,8 +566,12 @@ def reset_limits(inputs, pq):
 #----------------------------------------------------------------------
 
 def prepare(inputs, root="."):
-    """Routing factor of the area estimate, fitted to the first cut's drawn outline."""
+    """Routing factor of the area estimate, fitted to the first cut's drawn outline; 1 where the
+    area is the drawn outline."""
     settings = inputs.config["area"]
+    if settings.get("model") == "outline":
+        inputs.area_factor = 1.0
+        return
     try:
         first_cut = sizing.load(Path(root) / settings["first_cut"])
     except KeyError:
