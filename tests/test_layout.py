@@ -58,12 +58,12 @@ def test_views_are_drawn_from_the_sizers_point():
 #----------------------------------------------------------------------
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w     = 4.56", "w     = 4.562", r"\[input\] w = 4.562 um is off the 5 nm grid"),
+    ("w     = 6.00", "w     = 6.002", r"\[input\] w = 6.002 um is off the 5 nm grid"),
     ("w     = 0.42", "w     = 0.415", r"\[latch_p\] finger of 0.415 x 0.15 um is below the kit minimum"),
-    ("l     = 0.3", "l     = 0.145", r"\[input\] finger of 2.28 x 0.145 um is below the kit minimum"),
+    ("l     = 0.3", "l     = 0.145", r"\[input\] finger of 3.0 x 0.145 um is below the kit minimum"),
     ("nf    = 2", "nf    = 4", r"\[input\] has nf = 4, the floorplan draws 2"),
     ("pq_precharge = true", 'pq_precharge = true\ntail = "two_step"', r"two-step tail is not drawn"),
-    ("w     = 4.56", "w     = four", r"\[input\] w and l must be numbers"),
+    ("w     = 6.00", "w     = four", r"\[input\] w and l must be numbers"),
 ])
 def test_generator_refuses_and_names_the_entry(tmp_path, old, new, message):
     status, log, written = magic(tmp_path, edited(tmp_path, old, new))
@@ -102,8 +102,8 @@ def test_generator_range_is_drc_and_lvs_clean(tmp_path, case):
 
 def test_make_gds_refuses_a_width_off_the_grid(tmp_path):
     copy = project_copy(tmp_path)
-    bad = edited(tmp_path, "w     = 4.56", "w     = 4.562")
+    bad = edited(tmp_path, "w     = 6.00", "w     = 6.002")
     made = subprocess.run(["make", "gds", f"SIZES={bad}"], cwd=copy, capture_output=True, text=True, timeout=None)
     assert made.returncode != 0
-    assert "[input] w = 4.562 um is off the 5 nm grid" in made.stdout + made.stderr
+    assert "[input] w = 6.002 um is off the 5 nm grid" in made.stdout + made.stderr
     assert not (copy / "build" / "gds" / "strongarm_sa.gds").exists()

@@ -42,8 +42,8 @@ def test_block_matches_the_generator(tmp_path):
 # The width is the greatest of the quad, the NMOS latch and the PMOS row
 # with the inverters. Each case makes another one the greatest.
 @pytest.mark.parametrize("old, new", [
-    ("w     = 4.56", "w     = 9.60"),
-    ("w     = 3.50", "w     = 5.20"),
+    ("w     = 6.00", "w     = 9.60"),
+    ("w     = 3.85", "w     = 5.20"),
 ])
 def test_each_row_can_set_the_width(tmp_path, old, new):
     path = edited(tmp_path, old, new)

@@ -100,9 +100,11 @@ def test_weak_reset_without_pq_switches_is_refused(inputs):
         sizer.judge(inputs, WEAK_RESET)
 
 
-def test_first_cut_with_pq_switches_meets_the_history_rule(inputs):
-    # the first cut keeps its p/q switches and has 0.6 um lp/ln switches
-    figures, margins = sizer.judge(inputs, decks.ROOT / "sizes" / "strongarm_sa.first_cut.toml")
+def test_first_cut_with_pq_switches_meets_the_history_rule(inputs, two_step):
+    # the first cut keeps its p/q switches and has 0.6 um lp/ln switches; its four input fingers
+    # are not drawn by the floorplan, so its area is the footprint estimate
+    footprint = dataclasses.replace(inputs, config=dict(inputs.config, area=two_step.config["area"]))
+    figures, margins = sizer.judge(footprint, decks.ROOT / "sizes" / "strongarm_sa.first_cut.toml")
     assert not [row for row, corner, margin in sizer.missed(margins) if row == "history"]
 
 
@@ -217,8 +219,8 @@ def test_missing_rounds_file_fails(tmp_path):
 # a round at other sizes fails before any simulation; a round that met
 # its goals cannot lead to another
 @pytest.mark.parametrize("old, new, reason", [
-    ("input 4.66/0.3x2", "input 4.67/0.3x2", "round 1 was simulated at"),
-    ('missed = "delay: 472 ps simulated at ss_hot against 450"', 'missed = ""', "records no delay miss"),
+    ("latch_n 3.81/0.15x1", "latch_n 3.80/0.15x1", "round 1 was simulated at"),
+    ('missed = "delay: 461 ps simulated at ss_hot against 442.9"', 'missed = ""', "records no delay miss"),
 ])
 def test_replay_of_a_round_that_cannot_stand_fails(tmp_path, capsys, old, new, reason):
     arguments = [str(CONFIG), "--pq", "kept", "--best", "--rounds-from", str(rounds_with(tmp_path, old, new)),
