@@ -248,14 +248,14 @@ The findings of that review which bear on the drawing are listed in the followin
      - high
      - The fault patches apply at fixed lines of the layout script. A redraw moves them, so that a hunk is rejected, Tcl stops, or the fault lands on another net and catches nothing.
      - Every redraw remakes the patches in the same commit. A test applies each patch to the project with ``patch -p1 --dry-run -F0`` and builds a patched copy of each, to check that it is the fault it names.
-     - ``tests/test_faults.py``: the half-width copy is LVS clean with Minp at half width and one finger in the netlist and in the extraction and Minn whole, the output_short extraction joins ``outp`` and ``lp`` and its LVS fails, the cut_guard_ring copy fails the layout check with a guard ring open. Attempt 1 moved the lines, and the block's drawing, on which the patches were made, is the one kept.
+     - ``tests/test_faults.py``: the half-width copy is LVS clean with Minp at half width and one finger in the netlist and in the extraction and Minn whole, the output_short extraction joins ``outp`` and ``lp`` and its LVS fails, the cut_guard_ring copy fails the layout check with a guard ring open. The patches were remade with each redraw (commits de39d6c, 548ecf9 and 430a010) and hold on the block of attempt 3.
    * - V3
      - high
      - Delay holds 493 ps against 500 ps at ss_hot, so wiring added by a redraw or by the hand-over's edge pins loses the row.
-     - The redraw is measured on the extracted block before it is kept. The sizer's delay allowance from the measured gap, the edge pins and the loop of sizing and drawing are not made yet.
-     - Feasibility page, section 12.1: attempt 1 (commit de39d6c) reached 510.6 ps at ss_hot and was not kept. The sizer part is open under ``strongarm:spec:offset``.
+     - Every redraw is measured on the extracted block before it is kept. The sizer's delay goal is the 500 ps row less the larger gap measured at the ss corners on attempt 2's drawing (47.1 ps) and 10 ps, and its area is the drawn outline against 99.7 um2. The edge pins are not drawn yet, and the loop of sizing and drawing was run once: on the drawing that is judged the gap is 41.0 and 37.1 ps against the 47.1 and 37.4 ps that the sizer used.
+     - Feasibility page, sections 12.1 and 12.3: attempt 1 (commit de39d6c) reached 510.6 ps at ss_hot and was not kept; the block of attempt 3 holds 478.7 ps at 99.25 um2. ``tests/test_outline.py`` and ``tests/test_sizer.py`` (delay goal from the larger gap in both orders, a missing gap, the sigma ratio's range).
    * - V5
      - medium
      - A new binding row without an allowed pending row turns CI red while it misses.
-     - The locked pending list allows ``strongarm:spec:offset_systematic``, which the project's list carries with the figures while the row misses.
-     - ``signoff run signoff/strongarm.toml``: the row ``offset_systematic`` (trip point with nominal devices within 1 mV at the five corners) reads +3.9 to +6.0 mV on the block and +2.7 to +5.5 mV on attempt 1, and is listed under ``strongarm:spec:offset_systematic``.
+     - The locked pending list allows ``strongarm:spec:offset_systematic``, which the project's list carried with the figures while the row missed.
+     - ``signoff run signoff/strongarm.toml``: the row ``offset_systematic`` (trip point with nominal devices within 1 mV at the five corners) read +3.9 to +6.0 mV on the block before the attempts and +2.7 to +5.5 mV on attempt 1, and is met by attempt 3 (+0.08 to +0.93 mV), so its pending row is gone.

@@ -608,6 +608,8 @@ Energy. The quantity that sets the energy front is the charge of the load, the l
 11 The drawn point
 ------------------
 
+This section holds the drawing before the attempts of section 12, which redrew and resized the block.
+
 11.1 Drawing
 ~~~~~~~~~~~~
 
@@ -725,42 +727,72 @@ The causes were traced on the extraction of the first drawing at ss_hot, where t
 12.1 Attempts
 ~~~~~~~~~~~~~
 
-The offset row is missed on the extracted block by its mean and by a sigma above the schematic's, and the attempts on it are made on the drawing. Attempt 1 redraws both matched net pairs so that each crosses twice, the bridge layer going to one net at the first crossing and to the other at the second. The quad's rows are swapped so that its lower rows reach the upper rows of the opposite columns through a crossing between the columns, where ``q`` takes metal 3, and the upper rows reach the latch sources of the opposite halves through a second crossing in the band above the quad, where ``p`` takes metal 3. ``lp`` and ``ln`` cross once between the NMOS latch's gate heads and the drain risers, ``lp`` taking metal 1, and once between the risers and the PMOS latch's gate heads, ``ln`` taking metal 1. The outline, the sizes and every other route are those of the block. The figures of ``signoff run signoff/strongarm.toml`` on each drawing are listed in the following table. Offset is given as mean, sigma and abs(mean) + 3 sigma on signoff's seeds.
+The offset row was missed on the extracted block by its mean and by a sigma above the schematic's, and three attempts on it were made on the extracted block. The figures of ``signoff run signoff/strongarm.toml`` on each drawing are listed in the following table. Offset is given as mean, sigma and abs(mean) + 3 sigma on signoff's seeds 1 to 40.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Block, one crossing a pair (commit 7e24bd3)
-     - Attempt 1, two crossings a pair (commit de39d6c)
+     - Block before (commit 7e24bd3)
+     - Attempt 1, two crossings a pair (de39d6c)
+     - Attempt 2, latch rows on li (548ecf9)
+     - Attempt 2, bridge to q (430a010)
+     - Attempt 3, sized on the outline (c6f9cec)
    * - Offset at tt (mV)
      - +5.3, 9.99, 35.2
      - +4.2, 10.53, 35.7
+     - +4.9, 9.72, 34.1
+     - +0.3, 9.70, 29.4
+     - +1.7, 8.60, 27.5
    * - Offset at ss_cold (mV)
      - +4.3, 10.07, 34.5
      - +5.8, 10.70, 37.9
+     - +3.9, 9.45, 32.3
+     - +0.7, 9.44, 29.0
+     - +1.9, 8.48, 27.3
    * - Offset at ff_hot (mV)
      - +6.4, 10.52, 38.0
      - +3.1, 10.91, 35.8
+     - +5.9, 10.44, 37.2
+     - -0.3, 10.41, 31.5
+     - +1.5, 9.15, 28.9
    * - Trip point, nominal devices, tt / ss_cold / ss_hot / ff_cold / ff_hot (mV)
      - +4.98 / +3.98 / +3.93 / +6.03 / +6.03
      - +3.88 / +5.53 / +4.48 / +2.83 / +2.68
+     - +4.63 / +3.68 / +3.68 / +5.53 / +5.48
+     - +0.03 / +0.38 / -0.18 / +0.38 / -0.73
+     - +0.48 / +0.73 / +0.18 / +0.93 / +0.08
    * - Delay at ss_hot (ps)
      - 493
      - 510.6
+     - 486.2
+     - 482.4
+     - 478.7
    * - Energy at ff_hot (fJ)
      - 420.8
      - 414.6
+     - 435.1
+     - 390.6
+     - 430.8
    * - Area (um2)
      - 96.75
      - 96.75
+     - 96.75
+     - 96.75
+     - 99.25
 
-Attempt 1 loses the delay row, which the block holds, and narrows the trip point at only three corners of five, so the block keeps its drawing and attempt 1 stays in the history at its commit. The wiring that the two crossings add was measured with Magic's extraction of each variant of the drawing (capacitance only, a script under ``/tmp`` that was not kept). The coupling between ``p`` and ``q`` rises from 324 aF to 1212 aF and each of ``p`` and ``q`` from 3.32 fF to 4.43 fF in all. Three parts add it. The swapped rows put the quad's upper row of one net 0.28 um from the latch source row of the other along both latch halves. Each crossing's end tracks lie 0.3 um from a row of the other net. The tracks that overlap across the axis add fringe: an earlier form of the drawing with 0.65 um steps gave 1216 aF, and 784 aF with its lower crossing left out (an open drawing, for the figure only). Moving the bridge to metal 4 left the coupling at 1235 aF. The trip point stays at +2.7 to +5.5 mV because the two crossings of a pair sit in different surroundings. The lower ``p``/``q`` crossing lies above the enable's trunk across the tail, where the net on metal 3 couples more to the enable (``q``, 206 aF against 115 aF on ``p``), and the upper one lies beside the first ``lp``/``ln`` crossing, whose metal 2 net faces the metal 2 net of the ``p``/``q`` crossing (``q`` to ``ln`` 941 aF against ``p`` to ``lp`` 814 aF). A mirrored copy of the GDS extracted by the same script gave exactly the same figures with the nets named after their labels, so the extraction itself is mirror-exact and the difference lies in the drawing.
+Attempt 3 is the block. It meets the offset row at the three corners with 2.5, 2.7 and 1.1 mV of margin, and the trip point with nominal devices within 1 mV at the five corners, the ``offset_systematic`` row. Its second seed set is given in section 12.4.
+
+Attempt 1 redraws both matched net pairs so that each crosses twice, the bridge layer going to one net at the first crossing and to the other at the second. The quad's rows are swapped so that its lower rows reach the upper rows of the opposite columns through a crossing between the columns, where ``q`` takes metal 3, and the upper rows reach the latch sources of the opposite halves through a second crossing in the band above the quad, where ``p`` takes metal 3. ``lp`` and ``ln`` cross once between the NMOS latch's gate heads and the drain risers, ``lp`` taking metal 1, and once between the risers and the PMOS latch's gate heads, ``ln`` taking metal 1. It loses the delay row and narrows the trip point at only three corners of five, so it stays in the history at its commit. The wiring that the two crossings add was measured with Magic's extraction of each variant of the drawing (capacitance only, a script under ``/tmp`` that was not kept). The coupling between ``p`` and ``q`` rises from 324 aF to 1212 aF and each of ``p`` and ``q`` from 3.32 fF to 4.43 fF in all. Three parts add it. The swapped rows put the quad's upper row of one net 0.28 um from the latch source row of the other along both latch halves. Each crossing's end tracks lie 0.3 um from a row of the other net. The tracks that overlap across the axis add fringe: an earlier form of the drawing with 0.65 um steps gave 1216 aF, and 784 aF with its lower crossing left out (an open drawing, for the figure only). Moving the bridge to metal 4 left the coupling at 1235 aF. The trip point stays at +2.7 to +5.5 mV because the two crossings of a pair sit in different surroundings. The lower ``p``/``q`` crossing lies above the enable's trunk across the tail, where the net on metal 3 couples more to the enable (``q``, 206 aF against 115 aF on ``p``), and the upper one lies beside the first ``lp``/``ln`` crossing, whose metal 2 net faces the metal 2 net of the ``p``/``q`` crossing (``q`` to ``ln`` 941 aF against ``p`` to ``lp`` 814 aF). A mirrored copy of the GDS extracted by the same script gave exactly the same figures with the nets named after their labels, so the extraction itself is mirror-exact and the difference lies in the drawing.
+
+Attempt 2 mends what the trace of section 12.2 found, on the block's drawing of one crossing a pair. Its first drawing puts the NMOS latch's source and drain rows on li alone, contacted where the routes meet them, which takes the coupling of ``p`` to ``lp`` from 750 aF to 476 aF a side and the delay at ss_hot from 493 ps to 486 ps. Its second drawing also gives the ``p``/``q`` crossing's bridge to ``q``. The trip point then falls from +3.7 to +5.5 mV to within 0.73 mV at the five corners. The crossing's bridge and the rest of the cell move the trip point by about the same amount, and with ``q`` on the bridge the two cancel, where with ``p`` on it they added. The symmetry rule's sum of capacitance turns from +81.5 aF to -81.8 aF on ``p`` against ``q`` with it, so the trip point is not set by that sum (section 12.2 and the layout rules page, section 4).
+
+Attempt 3 sizes the amplifier on the drawing of attempt 2, as section 12.3 describes, and the generator draws the new sizes unchanged.
 
 12.2 The extracted sigma traced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make offset-trace`` writes variants of the extracted block's netlist and runs 40 samples on signoff's seeds at ff_hot on each, with the referral factor of each matched pair (``zinlatch/offset_trace.py``). Every resistor is set to 1 mOhm in the shorted variants, and every capacitor between two signal nets is split into one from each end to vss in the grounded ones. The kit draws one mismatch value a device in netlist order, so the extraction, whose devices are renumbered and which holds two dummies, takes other draws than the schematic for the same seed. The variant in the schematic's device order, with the dummies left out, takes the schematic's draws (the device-only copy matched the schematic within 0.5 mV a seed over eight seeds). The trace of the block's drawing (``make offset-trace JOBS=4``, 310 runs, 10.5 min on four cores) is given in the following table.
+``make offset-trace`` writes variants of the extracted block's netlist and runs 40 samples on signoff's seeds at ff_hot on each, with the referral factor of each matched pair (``zinlatch/offset_trace.py``). Every resistor is set to 1 mOhm in the shorted variants, and every capacitor between two signal nets is split into one from each end to vss in the grounded ones. The kit draws one mismatch value a device in netlist order, so the extraction, whose devices are renumbered and which holds two dummies, takes other draws than the schematic for the same seed. The variant in the schematic's device order, with the dummies left out, takes the schematic's draws (the device-only copy matched the schematic within 0.5 mV a seed over eight seeds). The trace of the drawing before attempt 2 (``make offset-trace JOBS=4``, 310 runs, 10.5 min on four cores) is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -841,7 +873,72 @@ The extracted and the schematic samples are uncorrelated (r = -0.18), so the 0.6
      - 0.638
      - +1.53
 
-The coupling between the integration nodes and the latch nodes takes most of the rise, and most of it is the NMOS latch's own source and drain rows, which lie 0.44 um apart along the 3.5 um device on its side with metal 1 on both (750 aF a side). The mend that follows is a latch drawn with less source-to-drain wiring. It is not drawn yet, so attempts 2 and 3 of the offset row on the extracted block are not made, and the row stays listed under ``strongarm:spec:offset``.
+The coupling between the integration nodes and the latch nodes takes the largest single share of the rise. The NMOS latch's own source and drain rows lie 0.44 um apart along the 3.5 um device on its side with metal 1 on both (750 aF a side), and attempt 2 draws them on li. The factor then moved only from 0.857 to 0.847 at ff_hot (the same script on the extraction of attempt 2's first drawing), and grounding its remaining couplings one group at a time gave 0.770 for ``p`` to ``lp`` and ``q`` to ``ln``, 0.807 for the crossed pairs, 0.800 for ``lp`` to ``ln`` and 0.782 for ``p``/``q`` to ``tail``. The rise is spread over every coupling around the latch, so the drawing cannot take it away, and attempt 3 carries it into the sizer's prediction as a ratio instead.
+
+12.3 Sizing on the drawn outline
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizer's area was the sum of finger footprints times a routing factor fitted to the first cut's outline, 91.4 um2 for a drawing of 96.75 um2. ``zinlatch/outline.py`` repeats the arithmetic of the generator's floorplan and gives the outline for any sizes that it draws. ``tests/test_outline.py`` holds it against the outline that the generator prints, exactly, for the three range cases, the block and two cases in which the quad and the NMOS latch set the width. The sizer takes that outline before its round-up to the 10 nm grid, with an area goal of 99.7 um2, the 100 um2 row less at most 0.3 um2 of round-up. A tail too wide for the dummies beside it costs 1000 um2 a um short, so that the search turns back from sizes that the generator refuses.
+
+The delay goal and the sigma prediction carry what extraction adds, measured on attempt 2's second drawing against its schematic with the wiring table of the same drawing (``python3 -m zinlatch.feasibility sizes/strongarm_sa.toml --wiring FILE --corners tt ss_cold ss_hot ff_hot --sample-corners tt ss_cold ff_hot``, run under ``/tmp``). The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic with wiring
+     - Extracted
+     - Carried into the sizer
+   * - Delay at ss_cold (ps)
+     - 415.2
+     - 462.3
+     - gap 47.1
+   * - Delay at ss_hot (ps)
+     - 445.0
+     - 482.4
+     - gap 37.4
+   * - Sigma at tt, seeds 1 to 40 and 101 to 140 (mV)
+     - 9.13 and 8.69
+     - 9.70 and 10.12
+     - ratio 1.112
+   * - Sigma at ss_cold (mV)
+     - 8.52 and 8.30
+     - 9.44 and 9.79
+     - ratio 1.143
+   * - Sigma at ff_hot (mV)
+     - 10.00 and 9.30
+     - 10.41 and 10.95
+     - ratio 1.107
+
+The delay goal is the 500 ps row less the larger gap and 10 ps for later changes, 442.9 ps in place of the fixed 450 ps. The extracted sigmas come from the signoff run of commit 430a010 and from ``signoff sim signoff/strongarm.toml offset --samples 40 --seed 101`` on the same commit. ``make size`` (three rounds, 2 min 28 s wall, 6.8 CPU min) writes tail 1.04, input 6.00, NMOS latch 3.85, lp/ln precharge 1.36 and inverter 2.12 um, with the area binding at 99.2 um2 unrounded and 99.25 um2 drawn. The input pair grows to the upper end of its bound and of the simulated grid because the outline's width is set by the inverters at the ends of the PMOS row, so wider input columns cost no area up to 8.16 um. The wiring table was rebuilt from the extraction of attempt 2's second drawing (``python3 -m zinlatch.wiring``), and the generator draws the sized point unchanged. The sizer's predicted sigma is held against the extracted block in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted, with the ratio (mV)
+     - Extracted, seeds 1 to 40 (mV)
+     - Extracted, seeds 101 to 140 (mV)
+   * - tt
+     - 8.10
+     - 8.60
+     - 10.06
+   * - ss_cold
+     - 8.06
+     - 8.48
+     - 9.89
+   * - ff_hot
+     - 8.68
+     - 9.15
+     - 10.66
+
+The NMOS latch factor of the extraction is 0.745 at ff_hot, against 0.5675 that the sizer's check simulated on the schematic with wiring.
+
+12.4 A second seed set
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/strongarm.toml offset --samples 40 --seed 101`` on attempt 3 gives mean +1.07 mV, sigma 10.06 mV and abs(mean) + 3 sigma 31.25 mV at tt, +1.27, 9.89 and 30.93 mV at ss_cold, and +0.76, 10.66 and 32.74 mV at ff_hot, beside 27.5, 27.3 and 28.9 mV on signoff's seeds. The row holds on signoff's seeds and misses on the second set by up to 2.7 mV, so the pass rests on the draw. Over the 80 samples of both sets the ff_hot bound is about 30.9 mV. The miss is listed under ``zinlatch:offset_second_seeds``.
+
 
 13 Runs
 -------
@@ -939,3 +1036,15 @@ The runs of this page and their cost on this machine (eight cores) are listed in
      - 10 min 30 s
      - not measured
      - 310 runs, four jobs
+   * - ``signoff run signoff/strongarm.toml``, attempt 2, second drawing
+     - 9 min 42 s
+     - 27.7 min
+     - eight cores, beside other runs
+   * - ``make size``, on the outline
+     - 2 min 28 s
+     - 6.8 min
+     - three rounds
+   * - ``signoff run signoff/strongarm.toml``, attempt 3
+     - 9 min 56 s
+     - 28.8 min
+     - eight cores, beside other runs

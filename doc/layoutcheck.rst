@@ -76,7 +76,7 @@ The pair's sensitivity is half the difference of its two probes, 18.72 mV/fF for
     pass  symmetry p/q   C(p) 3.319 fF, C(q) 3.238 fF, difference +81.5 aF against 160.3 aF (3 mV from capacitance alone at 18.72 mV/fF), +1.53 mV
     pass  symmetry lp/ln C(lp) 3.496 fF, C(ln) 3.517 fF, difference -20.5 aF against 149.3 aF (3 mV from capacitance alone at 20.09 mV/fF), -0.41 mV
 
-The outputs run on metal 1 from the inverters' drains and only their last 1.70 um to the cell's edge is on metal 2, so the shield rule judges that part.
+On the block of attempt 3 of the offset row (feasibility page, section 12), whose ``p``/``q`` crossing gives its bridge to ``q``, the rule reads -81.8 aF on ``p``/``q`` and -17.4 aF on ``lp``/``ln`` (-1.53 mV and -0.35 mV from capacitance alone), while the trip point with nominal devices is +0.48 mV at tt (``make check-layout`` and ``make symmetry-predict`` on the extraction of commit c6f9cec, whose prediction of -1.88 mV against the offset row's mean of +1.68 mV misses). The outputs run on metal 1 from the inverters' drains and only their last 1.70 um to the cell's edge is on metal 2, so the shield rule judges that part.
 
 4 Second check of the sensitivity
 ---------------------------------

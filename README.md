@@ -23,7 +23,7 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make devices` | Takes the device figures of the sizer's hand equations from the tables into `data/devices_strongarm_sa.csv` |
 | `make referral` | Simulates the referral factors, delay, energy and history on the sizer's grid (`specs/strongarm_grid.toml`) into `data/referral_strongarm_sa.csv`, and decomposes the first cut into `data/decomposition_strongarm_sa.csv` |
 | `make referral-two-step` | The same on the grid of the two-step tail (`specs/strongarm_grid_two_step.toml`), into `data/referral_two_step_strongarm_sa.csv` |
-| `make size` | Runs the sizer (`specs/strongarm_sizer.toml`) with every delay round simulated, and writes its point to `sizes/strongarm_sa.sized.toml` and the rounds before the last to `data/sizer_rounds_strongarm_sa.toml`, from which CI rebuilds the point with only the last round simulated |
+| `make size` | Runs the sizer (`specs/strongarm_sizer.toml`) with every delay round simulated, and writes its point to `sizes/strongarm_sa.sized.toml` and the rounds before the last to `data/sizer_rounds_strongarm_sa.toml`, from which CI rebuilds the point with only the last round simulated. Its area is the drawn outline, and its delay goal and sigma prediction carry the gap and ratio between the extracted block and its schematic that the sizer file's `[extraction]` records |
 | `make size-two-step` | Sizes the two-step tail (`specs/strongarm_sizer_two_step.toml`) into `sizes/strongarm_sa.attempt2_two_step.toml` |
 | `make size-area` | Sizes the single tail with the area goal at 110 um2 into `sizes/strongarm_sa.area_110.toml`, to show what the offset goal costs in area |
 | `make feasibility SIZES=FILE [GRID=FILE] [WIRING=FILE]` | Runs the schematic of a sizes file with the wiring table (and a grid's stand-ins for undrawn nets) at the five corners, 40 samples on signoff's seeds and 40 on seeds 101 to 140, the referral factors at tt, ss_cold and ff_hot, and the energy split at ff_hot, into `build/feasibility/` |
@@ -32,6 +32,7 @@ The device and wiring data that the sizer reads, the sizer itself and the schema
 | `make symmetry-sensitivity` | Simulates the trip point of the extracted cell at tt with 100 aF added to each of `p`, `q`, `lp` and `ln`, into `data/symmetry_sensitivity_strongarm_sa.csv`, which the symmetry rule reads |
 | `make symmetry-predict` | Compares the systematic offset that the capacitance differences predict with the offset row's mean at tt from the last `signoff run` |
 | `make offset-trace [EXTRACTED=FILE] [JOBS=N]` | Runs the offset bench at ff_hot on signoff's 40 seeds and nominal devices, with the pair factors, on the extraction as it is, in the schematic's device order, with its resistors shorted (1 mOhm), with its coupling capacitors split to vss and with both, and on the schematic with the wiring table, into `build/offset_trace/`. It first checks three seeds and the nominal run at tt against the run folders of `signoff sim signoff/strongarm.toml offset --corner tt` |
+| `python3 -m zinlatch.outline SIZES` | Prints the outline that `layout/strongarm_sa.tcl` draws for a sizes file, from the same arithmetic as the script; the sizer's area is this outline before its round-up to the 10 nm grid |
 | `python3 -m zinlatch.offset_study compare\|conditioning` | Compares the trip points and transients of two offset bench forms on the run folders of two `signoff sim` runs, or reruns such folders with one and with two conditioning periods at 0.01 mV |
 
 The testbenches hold no operating condition of their own. `make benches` writes the load, common mode, enable timing and decision levels of the spec file into `build/benches/conditions.spice`, which every bench includes, checks that each bench drives its enable through the spec file's driver, and refuses a spec file whose timing the benches cannot honour (`doc/benches.rst`).
