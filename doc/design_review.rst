@@ -252,7 +252,7 @@ The findings of that review which bear on the drawing are listed in the followin
    * - V3
      - high
      - Delay holds 493 ps against 500 ps at ss_hot, so wiring added by a redraw or by the hand-over's edge pins loses the row.
-     - Every redraw is measured on the extracted block before it is kept. The sizer's delay goal is the 500 ps row less the larger gap measured at the ss corners on attempt 2's drawing (47.1 ps) and 10 ps, and its area is the drawn outline against 99.7 um2. The edge pins are not drawn yet, and the loop of sizing and drawing was run once: on the drawing that is judged the gap is 41.0 and 37.1 ps against the 47.1 and 37.4 ps that the sizer used.
+     - Every redraw is measured on the extracted block before it is kept. The sizer's delay goal is the 500 ps row less the larger gap measured at the ss corners on attempt 2's drawing (47.1 ps) and 10 ps, and its area is the drawn outline against 99.7 um2. The edge pins are not drawn yet. The loop of sizing and drawing was run twice: on the drawing that is judged the gap is 35.5 and 31.4 ps against the 47.1 and 37.4 ps that the sizer used, and the second pass moved the sizes by at most 20 nm with less margin on the offset rows, so the block keeps the first (feasibility page, section 12.3).
      - Feasibility page, sections 12.1 and 12.3: attempt 1 (commit de39d6c) reached 510.6 ps at ss_hot and was not kept; the block of attempt 3 holds 478.7 ps at 99.25 um2. ``tests/test_outline.py`` and ``tests/test_sizer.py`` (delay goal from the larger gap in both orders, a missing gap, the sigma ratio's range).
    * - V5
      - medium
