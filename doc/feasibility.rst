@@ -934,7 +934,7 @@ The delay goal is the 500 ps row less the larger gap and 10 ps for later changes
 
 The NMOS latch factor of the extraction is 0.745 at ff_hot, against 0.5675 that the sizer's check simulated on the schematic with wiring.
 
-The loop was run a second time on attempt 3's drawing. Its schematic with the wiring table of that drawing (the same feasibility command) gives 418.4 ps at ss_cold and 447.3 ps at ss_hot, so the gaps are 35.5 ps and 31.4 ps against the 47.1 ps and 37.4 ps that the sizer used, and sigmas of 7.59 and 7.22, 7.20 and 6.97, and 8.28 and 7.70 mV at tt, ss_cold and ff_hot, so the ratios are 1.260, 1.296 and 1.240 against 1.112, 1.143 and 1.107. Sized on those figures (commit 64f08a2), the point moves by at most 20 nm (tail 1.02, NMOS latch 3.86 and inverter 2.10 um) and its signoff run gives 28.3, 28.3 and 29.6 mV on the offset row (means +0.9, +1.2 and +0.6 mV, sigmas 9.11, 9.05 and 9.65 mV), +0.18 to +0.98 mV with nominal devices and 484.5 ps at ss_hot. That is within the rows but with 0.4 mV of offset margin at ff_hot and 0.025 mV of systematic margin at ff_cold, so the block keeps the first pass (commit 843185f). The choice between the two passes was made on signoff's seeds. The ratio grew from 1.11 to 1.26 between the two drawings because the schematic's sigma fell with the wider input pair while the extraction's fell less, so the wiring around the latch weighs more on a stronger input pair.
+The loop was run a second time on attempt 3's drawing. Its schematic with the wiring table of that drawing (the same feasibility command) gives 418.4 ps at ss_cold and 447.3 ps at ss_hot, so the gaps are 35.5 ps and 31.4 ps against the 47.1 ps and 37.4 ps that the sizer used, and sigmas of 7.59 and 7.22, 7.20 and 6.97, and 8.28 and 7.70 mV at tt, ss_cold and ff_hot, so the ratios are 1.260, 1.296 and 1.240 against 1.112, 1.143 and 1.107. Sized on those figures (commit 64f08a2), the point moves by at most 20 nm (tail 1.02, NMOS latch 3.86 and inverter 2.10 um) and its signoff run gives 28.3, 28.3 and 29.6 mV on the offset row (means +0.9, +1.2 and +0.6 mV, sigmas 9.11, 9.05 and 9.65 mV), +0.18 to +0.98 mV with nominal devices and 484.5 ps at ss_hot. That is within the rows but with 0.4 mV of offset margin at ff_hot and 0.025 mV of systematic margin at ff_cold, so the block keeps the first pass (commit 843185f). The choice between the two passes was made on signoff's seeds. The ratio grew from 1.11 to 1.26 between the two drawings because the schematic's sigma at ff_hot fell by 17 % with the wider input pair and the extraction's by 6 %.
 
 12.4 A second seed set
 ~~~~~~~~~~~~~~~~~~~~~~
