@@ -939,7 +939,7 @@ The loop was run a second time on attempt 3's drawing. Its schematic with the wi
 12.4 A second seed set
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/strongarm.toml offset --samples 40 --seed 101`` on attempt 3 gives mean +1.07 mV, sigma 10.06 mV and abs(mean) + 3 sigma 31.25 mV at tt, +1.27, 9.89 and 30.93 mV at ss_cold, and +0.76, 10.66 and 32.74 mV at ff_hot, beside 27.5, 27.3 and 28.9 mV on signoff's seeds. The row holds on signoff's seeds and misses on the second set by up to 2.7 mV, so the pass rests on the draw. Over the 80 samples of both sets the ff_hot bound is about 30.9 mV. The miss is listed under ``zinlatch:offset_second_seeds``.
+``signoff sim signoff/strongarm.toml offset --samples 40 --seed 101`` on attempt 3 gives mean +1.07 mV, sigma 10.06 mV and abs(mean) + 3 sigma 31.25 mV at tt, +1.27, 9.89 and 30.93 mV at ss_cold, and +0.76, 10.66 and 32.74 mV at ff_hot, beside 27.5, 27.3 and 28.9 mV on signoff's seeds. The row holds on signoff's seeds and misses on the second set by up to 2.7 mV, so the pass rests on the draw. Over the 80 samples of both sets the ff_hot bound is about 30.9 mV. The miss is listed under ``zinlatch:feasibility``.
 
 
 13 Runs
