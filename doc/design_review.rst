@@ -183,7 +183,7 @@ Attempt 2 of the feasibility page adds a strong tail on an enable that two inver
 5 The drawn point
 -----------------
 
-The extracted wiring of the matched nets of the block's drawing is listed in the following table. It comes from ``python3 -m zinlatch.wiring`` and from the net-to-net sums of the same netlist, the tt extraction of ``signoff run signoff/strongarm.toml``, device junctions excluded.
+The extracted wiring of the matched nets of the block's drawing is listed in the following table. It comes from ``python3 -m zinlatch.wiring`` and from the net-to-net sums of the same netlist, the extraction of ``signoff run signoff/strongarm.toml``, device junctions excluded.
 
 .. list-table::
    :header-rows: 1

@@ -620,7 +620,7 @@ The first drawing was of the sizer's point on the first cut's wiring. Its extrac
 11.2 Wiring against the sizer's assumption
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted wiring of each net is listed in the following table, against the first cut's table that the first point was sized on and against the plan's budget. The drawn figures come from ``python3 -m zinlatch.wiring`` on the tt extraction of the ``signoff run`` of each drawing.
+The extracted wiring of each net is listed in the following table, against the first cut's table that the first point was sized on and against the plan's budget. The drawn figures come from ``python3 -m zinlatch.wiring`` on the extraction of the ``signoff run`` of each drawing.
 
 .. list-table::
    :header-rows: 1

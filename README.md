@@ -39,6 +39,8 @@ The testbenches hold no operating condition of their own. `make benches` writes 
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which CI prints after each run.
 
+Every figure of `signoff run` is simulated on Magic's extraction with nominal wiring resistance and capacitance, and the wiring table of the schematic runs holds capacitance from such an extraction. The res and cap settings of the corners select only the kit's models of resistors and capacitors (and of a few bipolar and high-voltage devices), which the block does not contain, so no figure covers a wiring RC corner.
+
 ## 2 Tools
 
 The project needs the following tools on the PATH, and the SKY130A process kit under `$PDK_ROOT`.
